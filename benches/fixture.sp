@@ -1,0 +1,45 @@
+* Each deck sets the mode levels gm0 and quad0 before tsw and gm1 and quad1 after it (0 or 1),
+* and drives node rf_env with the RF EMF, peak differential (rf_emf converts available power in dBm).
+
+.func rf_emf(dbm) {2*sqrt(2*100*1e-3*pow(10, dbm/10))}
+.param lo_emf = 0.894
+.param f_rf = 2.4e9
+.param f_lo = 2.3e9
+
+* SUPPLY AND REFERENCE
+Vsupply vdd 0 {vdd}
+Iref vdd iref 50u
+
+* TANK COILS
+* 6 nH with 15 ohm for Q = 6 at 2.4 GHz. The zero-volt sources read the pair current.
+Vcoil_p vdd coil_p 0
+Lcoil_p coil_p coil_pr 6n
+Rcoil_p coil_pr tank_p 15
+Vcoil_n vdd coil_n 0
+Lcoil_n coil_n coil_nr 6n
+Rcoil_n coil_nr tank_n 15
+
+* RF SOURCE
+Brf_p rf_src_p 0 v = v(rf_env)/2*sin(2*pi*f_rf*time)
+Brf_n rf_src_n 0 v = -v(rf_env)/2*sin(2*pi*f_rf*time)
+Rrf_p rf_src_p rf_p 50
+Rrf_n rf_src_n rf_n 50
+
+* LO SOURCE
+Vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf/2} {f_lo})
+Vlo_n lo_src_n 0 dc 0 sin(0 {-lo_emf/2} {f_lo})
+Rlo_p lo_src_p lo_p 50
+Rlo_n lo_src_n lo_n 50
+
+* IF LOAD
+Rif if_p if_n 1k
+Cif if_p if_n 1p
+
+* MODE PINS
+Vmode_gm mode_gm_src 0 pwl(0 {gm0*vdd} {tsw} {gm0*vdd} {tsw+100p} {gm1*vdd})
+Rmode_gm mode_gm_src mode_gm 1k
+Vmode_quad mode_quad_src 0 pwl(0 {quad0*vdd} {tsw} {quad0*vdd} {tsw+100p} {quad1*vdd})
+Rmode_quad mode_quad_src mode_quad 1k
+
+* CORE
+xdut vdd 0 rf_p rf_n lo_p lo_n tank_p tank_n if_p if_n iref mode_gm mode_quad oshmix

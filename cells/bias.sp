@@ -1,0 +1,119 @@
+.subckt bias vdd vss iref mode_gm mode_quad vb_gm vb_cas vb_lo vb_sink vb_buf
+
+* REFERENCE INPUT
+* long so the copy holds 50 uA with only 0.28 V on its drain at the slow corner
+XMn_ref iref iref vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMn_copy pgate iref vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMn_copy_step pgate_step iref vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* PMOS MIRROR
+* Every leg is built from the same 8 um by 1 um finger, 4.167 uA each (50 uA over
+* the 12 reference fingers). The fingers run in weak inversion to keep the legs in
+* saturation down to 0.25 V across them at 1.5 V.
+XMp_ref pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+* The step legs hang on a gate line of their own. A step gate swings about 1.2 V when
+* it switches on, and on the shared line that charge starved every leg for about 20 ns.
+XMp_ref_step pgate_step pgate_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+* vb_gm replica, 24 fingers, 100 uA, pair mirror ratio 30 so 3.0 mA
+XMp_gm vb_gm pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=192 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5
+* vb_gm high-linearity step, 4 fingers, 16.7 uA, so 116.7 uA and 3.5 mA
+XMp_gm_step vb_gm gate_gm_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* vb_cas generator, 12 fingers, 50 uA
+XMp_cas vb_cas pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+* vb_sink replica, 6 fingers, 25 uA, sink mirror ratio 24 so 0.6 mA
+XMp_sink vb_sink pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* vb_sink high-linearity step, 6 fingers, so 50 uA and 1.2 mA
+XMp_sink_step vb_sink gate_quad_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* vb_lo replica, 18 fingers, 75 uA, 15 uA/um in the 5 um replica
+XMp_lo vb_lo pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=144 nf=18 ad=20.88 as=23.2 pd=149.2 ps=165.8
+* vb_lo high-linearity step, 18 fingers, so 150 uA and 30 uA/um
+XMp_lo_step vb_lo gate_quad_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=144 nf=18 ad=20.88 as=23.2 pd=149.2 ps=165.8
+* vb_buf replica, 12 fingers, 50 uA, follower sink ratio 24 so 1.2 mA
+XMp_buf vb_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+
+* MODE INPUT GM
+XMp_inv_gm1 mode_gm_b mode_gm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_inv_gm1 mode_gm_b mode_gm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp_inv_gm2 mode_gm_on mode_gm_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_inv_gm2 mode_gm_on mode_gm_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* GM STEP GATE SWITCH
+* the step leg gate follows pgate_step when on and is tied to vdd when off
+XMn_pass_gm gate_gm_step mode_gm_on pgate_step vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp_off_gm gate_gm_step mode_gm_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MODE INPUT QUAD
+XMp_inv_quad1 mode_quad_b mode_quad vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_inv_quad1 mode_quad_b mode_quad vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp_inv_quad2 mode_quad_on mode_quad_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_inv_quad2 mode_quad_on mode_quad_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* QUAD STEP GATE SWITCH
+XMn_pass_quad gate_quad_step mode_quad_on pgate_step vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp_off_quad gate_quad_step mode_quad_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VB_GM REPLICA STACK
+* one 8 um finger of the pair, pair mirror ratio 30
+XMn_pair_rep rep_drain vb_gm vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Four cascode fingers instead of one. The replica cascode sees about 0.25 V where
+* the real one sees 1 to 1.4 V, and its lower Vgs makes up for the missing DIBL.
+XMn_cas_rep vb_gm vb_cas rep_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* VB_CAS GENERATOR
+* 4 um cascode copy at 12.5 uA/um on 8 kohm, which sets the pair drain near 0.45 V
+XMn_cas_gen vb_cas vb_cas cas_foot vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcas cas_foot vss vss sky130_fd_pr__res_high_po w=1 l=23.5
+
+* VB_SINK REPLICA
+* one 10 um finger of the 24-finger quad sink
+XMn_sink_rep sink_drain vb_sink vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The cascode holds the replica drain near the 0.3 V of the real sinks. A plain
+* diode at 0.7 V runs the sinks about 8% low through channel-length modulation.
+XMn_sink_cas vb_sink vb_cas sink_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VB_LO REPLICA
+* one 5 um finger of the 20 um switch on two 1.68 kohm units
+XMn_lo_rep vb_lo vb_lo lo_foot vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRlo_upper lo_foot lo_mid vss sky130_fd_pr__res_high_po w=1 l=4
+XRlo_lower lo_mid vss vss sky130_fd_pr__res_high_po w=1 l=4
+* shorts the lower unit in high linearity, so twice the current still drops about 0.25 V
+XMn_lo_short lo_mid mode_quad_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* VB_BUF REPLICA
+* one 10 um finger of the 24-finger follower sink
+XMn_buf_rep buf_drain vb_buf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascode for the same reason as the sink replica
+XMn_buf_cas vb_buf vb_cas buf_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DECOUPLING
+XCd_gm vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd_cas vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd_lo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd_sink vb_sink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd_buf vb_buf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* WIRE LOADS
+Cw_iref iref vss 3f
+Cw_pgate pgate vss 10f    $ gate line along the mirror row
+Cw_pgate_step pgate_step vss 5f
+Cw_gate_gm_step gate_gm_step vss 2f
+Cw_gate_quad_step gate_quad_step vss 3f
+Cw_mode_gm mode_gm vss 2f
+Cw_mode_quad mode_quad vss 2f
+Cw_mode_gm_b mode_gm_b vss 1f
+Cw_mode_gm_on mode_gm_on vss 2f
+Cw_mode_quad_b mode_quad_b vss 1f
+Cw_mode_quad_on mode_quad_on vss 2f
+Cw_rep_drain rep_drain vss 1f
+Cw_cas_foot cas_foot vss 1f
+Cw_lo_foot lo_foot vss 1f
+Cw_sink_drain sink_drain vss 1f
+Cw_buf_drain buf_drain vss 1f
+Cw_lo_mid lo_mid vss 1f
+Cw_vb_gm vb_gm vss 5f
+Cw_vb_cas vb_cas vss 5f
+Cw_vb_lo vb_lo vss 5f
+Cw_vb_sink vb_sink vss 5f
+Cw_vb_buf vb_buf vss 5f
+
+.ends bias

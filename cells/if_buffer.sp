@@ -1,0 +1,19 @@
+.subckt if_buffer vdd ifc_p ifc_n if_p if_n vb_buf vss
+
+* FOLLOWERS
+* 180 um / 0.15 um needs only about 0.07 V of overdrive at 1.2 mA, so the output stays high at slow
+XMfollow_p vdd ifc_p if_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+XMfollow_n vdd ifc_n if_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+
+* SINKS
+* same 240 um / 0.5 um as the quad sinks, saturated from 0.15 V at 1.2 mA
+XMsink_p if_p vb_buf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+XMsink_n if_n vb_buf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+
+* WIRE LOADS
+Cw_ifc_p ifc_p vss 4f     $ follower gate run
+Cw_ifc_n ifc_n vss 4f
+Cw_if_p if_p vss 8f       $ output to pad
+Cw_if_n if_n vss 8f
+Cw_vb_buf vb_buf vss 3f
+.ends if_buffer

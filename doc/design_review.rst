@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was read before any circuit work by reviewers who had no part in writing it. They
+worked concrete cases by hand from the kit's model cards and the specification, and reported
+only faults they could show with a failing case. A second reading of the plan followed later and
+added the I/Q case (DR8). Each fault below is fixed in the first cut and names the run that
+shows the fix. The checks listed against a row are the ones that hold it in ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - HL at tt and 1.8 V. An uncascoded pair at L = 0.15 um sits about 1 V above its diode
+       replica in drain voltage, so DIBL lowers its threshold by about 70 mV and it draws
+       1.6 to 1.8 times its mirror ratio. Supply power reaches 27.5 to 29.7 mW against the
+       26 mW limit.
+     - blocking
+     - Each pair drain is cascoded, and the pair gate bias comes from a replica stack of pair
+       and cascode whose pair drain sits where the real pair's does.
+     - ``power_hl`` at tt, and the own row ``pair_ratio`` (at most 1.10) at every corner.
+   * - DR2
+     - LP at tt and fast. The first gain budget left out the pair's output resistance, the
+       input capacitor divider and the real gm/ID of the kit's device, which put typical LP
+       gain near 3 dB and the fast corner under 2 dB.
+     - blocking
+     - The cascode restores the output resistance. The pair is about 220 um at 3.0 mA (LP) and
+       3.5 mA (HL), the input capacitor is 4 pF, and the budget is rebuilt from the measured
+       gm/ID sweep.
+     - ``function_tt``, ``function`` and ``gain_lp`` at every corner, and ``make gmid``
+       (recorded in ``doc/gmid/``).
+   * - DR3
+     - HL at slow. With the kit's real thresholds the follower output falls to 0.16 to
+       0.27 V, at or under its sink's saturation voltage, and the IF troughs go lower.
+     - major
+     - Followers of about 180 um for little overdrive, sinks sized to stay saturated with
+       0.15 V, and the HL quad current held to 1.2 mA a side so the IF common mode stays
+       near 1.1 V at slow.
+     - Own row ``sink_margin`` (every sink 0.15 V or more) at every corner, and ``p1db_hl``
+       at slow.
+   * - DR4
+     - HL at slow. A vb_lo made by a switch replica stacked on a sink replica, with current
+       sources at both ends, is set only by output conductances. Its source impedance was
+       36 to 71 kohm, its mismatch spread about 0.12 V and its settling up to 0.8 us.
+     - major
+     - vb_lo comes from a diode-connected switch replica at the switches' current density in
+       each mode, standing on a res_high_po that drops about 0.25 V, so it is a Vgs plus a
+       margin from a few kohm.
+     - Own row ``sink_margin_mismatch`` over the offset row's 30 samples at slow, -40 and
+       85 C, and ``mode_settling`` at every corner.
+   * - DR5
+     - Offset at slow. One 2.85 um unit per load puts over a third of each resistor in its
+       heads, so the loads differ by about 2.2% and the offset sigma is near 10 mV. The worst
+       of 30 samples is near 24 mV, and one seed set in seven or eight fails 30 mV.
+     - major
+     - Each load is four parallel units of 2.85 um by about 9.3 um, interleaved with end
+       dummies. The estimate is then about 3 mV sigma.
+     - ``offset`` as written in the specification (30 samples, slow, -40 and 85 C).
+   * - DR6
+     - HL at fast during the compression sweep. The tank sits near 1.9 V and swings up to
+       0.43 V at -5 dBm, so an uncascoded pair would see up to 2.3 V drain to source.
+     - major
+     - The cascodes take the tank swing and the pair stays near 0.4 V. The sweep stops two
+       steps past the 1 dB point.
+     - Own row ``vds_peak`` (at most 1.95 V on pair and cascodes up to the 1 dB step) at
+       every corner.
+   * - DR7
+     - The planted fault meant to move the model was to be caught by the agreement rows, but
+       the model is refitted from the same faulty circuit, so the difference stays near zero.
+     - blocking as planned
+     - An own row holds the model's own LP gain to 4 dB at every corner, and that fault names
+       it.
+     - Not built yet. The row ``model_gain_floor`` and the fault are listed in
+       ``signoff/pending``.
+   * - DR8
+     - The I/Q core. With the coupling capacitors inside gm_pair, a second quad would join
+       the first at the switch sources. In HL, at the I LO crossing, a Q switch 0.45 V higher
+       holds the shared source up, turns both I switches off and carries both sinks' current,
+       so each quad's conduction depends on the other's LO.
+     - major for the I/Q core
+     - The 2 pF coupling capacitors are placed in the quad, whose RF ports are the tank
+       nodes. Each quad has its own source nodes and sinks.
+     - The port list of ``cells/quad.sp``. No I/Q bench exists yet, so nothing simulates the
+       two-quad case.

@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each failure met on the way to the first working circuit, with what showed it. Block benches
+named here were scratch decks around one or two cells and are not kept in the project.
+
+Buffer sink margin at the slow corner
+-------------------------------------
+
+- Symptom: the own row ``sink_margin`` read 0.131 V against 0.15 V at slow (ss, 1.5 V,
+  -40 C) in HL. The other corners held 0.22 V or more.
+- Cause: HL gain is about 14 dB at slow, so -20 dBm at the pins gives about 0.21 V of IF per
+  side at the follower outputs, around a common mode of only 0.37 V. The trough of the IF, with
+  the LO ripple on top, took the follower sink drain to 0.13 V.
+- Fix: each load unit was shortened from 9.3 um to 7.8 um (300 to about 260 ohm a side), which
+  raises the IF common mode by about 50 mV and lowers the swing by 1.3 dB. The ripple capacitor
+  grew from 0.76 to 1.1 pF to keep the LO ripple down. The margin is now 0.206 V, and the lowest
+  LP gain is 8.96 dB at fast.
+- Run: the first whole ``signoff run signoff/oshmix.toml``, headroom bench at slow.
+
+Pair current high at the typical corner
+---------------------------------------
+
+- Symptom: the pair drew 1.069 times its mirror ratio at tt and 1.083 at fast.
+- Cause: the replica cascode was one finger and sat at about 0.2 V drain to source where the
+  real cascode sees about 1.3 V. With less DIBL in the replica its source, and so the replica
+  pair's drain, sat 63 mV low.
+- Fix: the replica cascode is four fingers wide. Its lower Vgs stands in for the missing DIBL.
+- Run: block bench of gm_pair and bias with a quad stand-in, 30 ns transient at tt and fast.
+
+Reference copy low at the slow corner
+-------------------------------------
+
+- Symptom: the NMOS copy of the 50 uA reference delivered 4.6% less at slow.
+- Cause: the PMOS diode needs 1.22 V at slow, which leaves 0.28 V on the NMOS copy's drain,
+  and the L = 2 um copy lost current to channel-length modulation.
+- Fix: L = 4 um for the reference diode and its copies. The copy is still 3.4% low at slow,
+  and the quad sinks run 5% low there, inside every row.
+- Run: block bench of bias at slow.
+
+Sink replicas running low
+-------------------------
+
+- Symptom: the quad and follower sinks carried about 8% less than their replica ratio set.
+- Cause: the plain diode replicas sat near 0.7 V drain to source while the real sinks sit
+  near 0.3 V.
+- Fix: each sink replica has an lvt cascode gated by vb_cas, which holds its drain between
+  0.23 and 0.37 V.
+- Run: block bench of bias with the quad stand-in at tt, slow and fast.
+
+Cascode bias kicked by a mode step
+----------------------------------
+
+- Symptom: vb_cas took 95 ns to recover after a step into HL at slow.
+- Cause: the step legs switched their gates onto the shared PMOS mirror line. The gate charge
+  moved that line by 75 mV for about 20 ns and starved every leg. A 3.6 pF MIM on vb_cas made it
+  slower (103 ns).
+- Fix: the step legs have their own gate line fed from a second copy of the reference. vb_cas
+  and vb_buf no longer move on a mode step.
+- Run: block bench of bias at slow with mode-pin steps at 50 ns.

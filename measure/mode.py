@@ -1,0 +1,60 @@
+import sys
+
+from measure import bench
+from measure.bench import NS
+from measure.waveform import EDGE_TOLERANCE, MeasureError
+
+MODULE = "measure.mode"
+SETTLED_DB = 0.5
+
+
+def options(parser):
+    parser.add_argument("--edge-ns", type=float, default=50.0, help="time of the mode-pin change")
+    parser.add_argument("--window-ns", type=float, default=10.0, help="length of each gain window")
+    parser.add_argument("--reference-ns", type=float, default=40.0,
+                        help="start of the window before the edge that gives the other edge's final gain")
+
+
+def window_gains(wave, edge, window):
+    count = int((wave.time[-1] - edge + EDGE_TOLERANCE) // window)
+    if count < 1:
+        raise MeasureError(f"{wave.path.name}: no whole {window / NS:g} ns window after the edge")
+    return [bench.gain_db(wave, edge + j * window, edge + (j + 1) * window) for j in range(count)]
+
+
+def settle_ns(wave, gains, final, edge, window, label):
+    outside = [j for j, gain in enumerate(gains) if abs(gain - final) > SETTLED_DB]
+    if not outside:
+        return 0.0
+    if outside[-1] == len(gains) - 1:
+        bench.warn(MODULE, f"{label} edge never settled within {SETTLED_DB} dB of {final:.2f} dB "
+                           f"by the end of {wave.path.name}")
+        return (wave.time[-1] - edge) / NS
+    return (outside[-1] + 1) * window / NS
+
+
+def figures(folder, edge_ns=50.0, window_ns=10.0, reference_ns=40.0):
+    edge, window, reference = edge_ns * NS, window_ns * NS, reference_ns * NS
+    up = bench.load(folder, "mode_up.txt", ["vrf", "vif"])
+    down = bench.load(folder, "mode_down.txt", ["vrf", "vif"])
+
+    # FINAL VALUES FROM THE OTHER RECORD
+    final_hl = bench.gain_db(down, reference, reference + window)
+    final_lp = bench.gain_db(up, reference, reference + window)
+
+    settle_up = settle_ns(up, window_gains(up, edge, window), final_hl, edge, window, "up")
+    settle_down = settle_ns(down, window_gains(down, edge, window), final_lp, edge, window, "down")
+
+    return {
+        "settle_up_ns": settle_up,
+        "settle_down_ns": settle_down,
+        "settle_ns": max(settle_up, settle_down),
+    }
+
+
+def main(argv=None):
+    return bench.run(MODULE, options, figures, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

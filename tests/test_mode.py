@@ -1,0 +1,47 @@
+import numpy as np
+import pytest
+
+from measure import mode
+from synthetic import NS, mixer_record, uneven_time
+
+GAIN_LP = 2.0
+GAIN_HL = 2.8
+TAU = 20 * NS
+EDGE = 50 * NS
+
+
+def deviation(settle_ns):
+    """Start of an exponential whose 10 ns window averages cross 0.5 dB midway between
+    the window that ends at settle_ns and the next one (28% clear of the line either side)."""
+    threshold = 0.0576
+    last_out = (settle_ns - 10) * NS
+    window_average = np.exp(-last_out / TAU) * TAU / (10 * NS) * (1 - np.exp(-10 * NS / TAU))
+    return threshold * np.exp(5 * NS / TAU) / window_average
+
+
+def gain(time, before, after, settle_ns, rising):
+    sign = -1 if rising else 1
+    settling = after * (1 + sign * deviation(settle_ns) * np.exp(-(time - EDGE) / TAU))
+    return np.where(time < EDGE, before, settling)
+
+
+def records(folder, settle_up_ns, settle_down_ns, stop_ns=150):
+    time = uneven_time(stop_ns * NS, mean_step=4e-12)
+    mixer_record(folder / "mode_up.txt", time, gain(time, GAIN_LP, GAIN_HL, settle_up_ns, True))
+    mixer_record(folder / "mode_down.txt", time, gain(time, GAIN_HL, GAIN_LP, settle_down_ns, False))
+
+
+@pytest.mark.parametrize("up, down", [(50, 20), (20, 50)])
+def test_slower_edge_either_order(tmp_path, up, down):
+    records(tmp_path, up, down)
+    figures = mode.figures(tmp_path)
+    assert figures["settle_up_ns"] == pytest.approx(up)
+    assert figures["settle_down_ns"] == pytest.approx(down)
+    assert figures["settle_ns"] == pytest.approx(50)
+
+
+def test_never_settled(tmp_path, capsys):
+    records(tmp_path, 50, 20, stop_ns=90)
+    figures = mode.figures(tmp_path)
+    assert figures["settle_up_ns"] == pytest.approx(40)
+    assert "never settled" in capsys.readouterr().err
