@@ -32,23 +32,27 @@ XMp_lo_step vb_lo gate_quad_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=144 nf=18
 XMp_buf vb_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
 
 * MODE INPUT GM
+* near-minimum inverters, since the pin is static and drives two small gates
 XMp_inv_gm1 mode_gm_b mode_gm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn_inv_gm1 mode_gm_b mode_gm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp_inv_gm2 mode_gm_on mode_gm_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn_inv_gm2 mode_gm_on mode_gm_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * GM STEP GATE SWITCH
-* the step leg gate follows pgate_step when on and is tied to vdd when off
+* The step leg gate follows pgate_step when on and is tied to vdd when off. The pass
+* device is 2 um so that it settles the step gates in a few ns, and the pull-up only holds a gate.
 XMn_pass_gm gate_gm_step mode_gm_on pgate_step vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp_off_gm gate_gm_step mode_gm_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MODE INPUT QUAD
+* near-minimum inverters, as for mode_gm
 XMp_inv_quad1 mode_quad_b mode_quad vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn_inv_quad1 mode_quad_b mode_quad vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp_inv_quad2 mode_quad_on mode_quad_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn_inv_quad2 mode_quad_on mode_quad_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * QUAD STEP GATE SWITCH
+* sized as the gm step switch
 XMn_pass_quad gate_quad_step mode_quad_on pgate_step vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp_off_quad gate_quad_step mode_quad_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -86,6 +90,7 @@ XMn_buf_rep buf_drain vb_buf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=
 XMn_buf_cas vb_buf vb_cas buf_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DECOUPLING
+* 1.8 pF each, the largest single unit, holds every line against LO and mode-pin kicks
 XCd_gm vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd_cas vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd_lo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
