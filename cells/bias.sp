@@ -40,7 +40,8 @@ XMn_inv_gm2 mode_gm_on mode_gm_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf
 
 * GM STEP GATE SWITCH
 * The step leg gate follows pgate_step when on and is tied to vdd when off. The pass
-* device is 2 um so that it settles the step gates in a few ns, and the pull-up only holds a gate.
+* device is 2 um to keep its on-resistance small against the step legs' gates, and the
+* pull-up only has to hold a gate.
 XMn_pass_gm gate_gm_step mode_gm_on pgate_step vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp_off_gm gate_gm_step mode_gm_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -90,7 +91,7 @@ XMn_buf_rep buf_drain vb_buf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=
 XMn_buf_cas vb_buf vb_cas buf_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DECOUPLING
-* 1.8 pF each, the largest single unit, holds every line against LO and mode-pin kicks
+* one 30 um unit (1.8 pF) on each line against LO and mode-pin kicks
 XCd_gm vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd_cas vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd_lo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -86,7 +86,7 @@ shows the fix. The checks listed against a row are the ones that hold it in ``si
      - major for the I/Q core
      - The 2 pF coupling capacitors are placed in the quad, whose RF ports are the tank
        nodes. Each quad has its own source nodes and sinks.
-     - The port list of ``cells/quad.sp``. A one-off transient at tt in HL, with a second
+     - The port list of ``cells/quad.sp``. A one-off transient of the schematic at tt in HL, with a second
        quad on the tank nodes driven by a 90 degree LO, kept both quads' source nodes apart and
        the first quad's sink drain above 0.41 V. The I gain fell from 12.4 to 8.2 dB because the
        RF current splits between the quads. That deck is not kept, and no I/Q bench exists yet,
