@@ -1,7 +1,12 @@
 * Each deck sets the mode levels gm0 and quad0 before tsw and gm1 and quad1 after it (0 or 1),
-* and drives node rf_env with the RF EMF, peak differential (rf_emf converts available power in dBm).
+* and drives node rf_env with the RF EMF, peak differential.
 
-.func rf_emf(dbm) {2*sqrt(2*100*1e-3*pow(10, dbm/10))}
+* RF LEVELS
+* A deck names its RF level as the power at the pins, the differential pin voltage referred to
+* 100 ohm, as the figures are measured. The pins are nearly open (they see 95% of the EMF at
+* 2.4 GHz), so rf_emf(dbm) is the EMF that gives that pin voltage into an open circuit. The
+* available power of the 100 ohm source is 6 dB below the pin level.
+.func rf_emf(dbm) {sqrt(2*100*1e-3*pow(10, dbm/10))}
 .param lo_emf = 0.894
 .param f_rf = 2.4e9
 .param f_lo = 2.3e9

@@ -10,9 +10,9 @@ XCin_n2 rf_n gate_n sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
 XCin_n3 rf_n gate_n sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
 
 * GATE BIAS
-* 5 kohm, one head plus 14.45 squares
-XRg_p vb_gm gate_p vss sky130_fd_pr__res_high_po w=1 l=14.2
-XRg_n vb_gm gate_n vss sky130_fd_pr__res_high_po w=1 l=14.2
+* about 5 kohm at the generator's 0.69 um width
+XRg_p vb_gm gate_p vss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XRg_n vb_gm gate_n vss sky130_fd_pr__res_high_po w=0.69 l=9.5
 
 * PAIR
 * 30 fingers of 8 um, 12.5 uA/um at 3.0 mA, the bias replica is one finger

@@ -3,7 +3,9 @@ import sys
 from measure import bench
 from measure.bench import NS
 
-SINK_COLUMNS = ["vsink_p", "vsink_n", "vbuf_sink_p", "vbuf_sink_n"]
+QUAD_SINKS = ["vsink_p", "vsink_n"]
+BUFFER_SINKS = ["vbuf_sink_p", "vbuf_sink_n"]
+SINK_COLUMNS = QUAD_SINKS + BUFFER_SINKS
 
 
 def options(parser):
@@ -19,6 +21,8 @@ def figures(folder, window_ns=(30.0, 40.0)):
 
     return {
         "sink_margin_v": bench.lowest_of(waves.values(), SINK_COLUMNS, start, stop),
+        "quad_sink_margin_v": bench.lowest_of(waves.values(), QUAD_SINKS, start, stop),
+        "buffer_sink_margin_v": bench.lowest_of(waves.values(), BUFFER_SINKS, start, stop),
         "if_cm_lp_v": waves["lp"].mean("vif_cm", start, stop),
         "if_cm_hl_v": waves["hl"].mean("vif_cm", start, stop),
         "vb_lo_lp_v": waves["lp"].mean("vb_lo", start, stop),

@@ -25,5 +25,7 @@ def test_sink_margin_either_order(tmp_path, lp, hl):
     record(tmp_path / "headroom_hl.txt", *hl)
     figures = headroom.figures(tmp_path)
     assert figures["sink_margin_v"] == pytest.approx(0.18)
+    assert figures["quad_sink_margin_v"] == pytest.approx(0.25)
+    assert figures["buffer_sink_margin_v"] == pytest.approx(0.18)
     assert figures["if_cm_lp_v"] == pytest.approx(1.1, abs=1e-3)
     assert figures["vb_lo_hl_v"] == pytest.approx(1.15, abs=1e-3)
