@@ -2,7 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion compression offset mode power headroom
 
-.PHONY: setup sim test pytest signoff gmid
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAF_CELLS := gm_pair quad if_load if_buffer bias
+LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_CELLS) oshmix))))
+
+.PHONY: setup sim test pytest signoff gmid layout
 
 setup: build/.setup
 
@@ -15,8 +19,19 @@ build/.setup: requirements.txt
 sim: setup
 	@for bench in $(BENCHES); do signoff sim signoff/oshmix.toml $$bench --corner tt || exit 1; done
 
+# LAYOUT
+# Each script runs in build/layout, where it saves its .mag and writes its GDS.
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/$*.log; echo "$@ was not written" >&2; exit 1; }
+
+build/layout/oshmix.gds: $(patsubst %,build/layout/%.gds,$(filter-out oshmix,$(LAYOUT_CELLS)))
+
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
