@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAF_CELLS := gm_pair quad if_load if_buffer bias
 LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_CELLS) oshmix))))
 
-.PHONY: setup sim test pytest signoff gmid layout
+.PHONY: setup sim test pytest signoff gmid layout tuning crossings offset300
 
 setup: build/.setup
 
@@ -40,5 +40,15 @@ signoff: setup
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # DESIGN SWEEPS
+# Outside CI. Each prints its figures and leaves spec/table.md in its run folder.
 gmid: setup
 	$(PYTHON) tools/gmid.py
+
+tuning: setup layout
+	signoff sim sweeps/sweeps.toml tuning --corner tt
+
+crossings: setup layout
+	signoff sim sweeps/crossings.toml conversion headroom power compression
+
+offset300: setup layout
+	signoff sim signoff/oshmix.toml offset --corner slow --samples 300

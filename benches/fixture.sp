@@ -9,7 +9,8 @@
 .func rf_emf(dbm) {sqrt(2*100*1e-3*pow(10, dbm/10))}
 .param lo_emf = 0.894
 .param f_rf = 2.4e9
-.param f_lo = 2.3e9
+.param f_if = 100e6
+.param f_lo = {f_rf - f_if}
 
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}

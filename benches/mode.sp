@@ -12,7 +12,7 @@ set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
 
 * LOW-POWER TO HIGH-LINEARITY
-tran 1p 450n 30n 5p
+tran 1p 280n 30n 5p
 let vrf = v(rf_p) - v(rf_n)
 let vif = v(if_p) - v(if_n)
 wrdata mode_up.txt vrf vif
@@ -24,7 +24,7 @@ alterparam quad0=1
 alterparam gm1=0
 alterparam quad1=0
 reset
-tran 1p 450n 30n 5p
+tran 1p 280n 30n 5p
 let vrf = v(rf_p) - v(rf_n)
 let vif = v(if_p) - v(if_n)
 wrdata mode_down.txt vrf vif

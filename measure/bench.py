@@ -28,18 +28,18 @@ def load(folder, name, columns):
 
 # TONES
 
-def rf_amplitude(wave, start, stop):
-    amplitude = abs(wave.project("vrf", RF_HZ, start, stop))
+def rf_amplitude(wave, start, stop, rf_hz=RF_HZ):
+    amplitude = abs(wave.project("vrf", rf_hz, start, stop))
     if amplitude == 0.0:
         raise MeasureError(f"{wave.path.name}: no RF tone in {start / NS:g} to {stop / NS:g} ns")
     return amplitude
 
 
-def gain_db(wave, start, stop):
+def gain_db(wave, start, stop, rf_hz=RF_HZ):
     output = abs(wave.project("vif", IF_HZ, start, stop))
     if output == 0.0:
         raise MeasureError(f"{wave.path.name}: no IF tone in {start / NS:g} to {stop / NS:g} ns")
-    return 20.0 * math.log10(output / rf_amplitude(wave, start, stop))
+    return 20.0 * math.log10(output / rf_amplitude(wave, start, stop, rf_hz))
 
 
 def input_power_dbm(wave, start, stop):

@@ -27,9 +27,9 @@ def settle_ns(wave, gains, final, edge, window, label):
     if not outside:
         return 0.0
     if outside[-1] == len(gains) - 1:
-        bench.warn(MODULE, f"{label} edge never settled within {SETTLED_DB} dB of {final:.2f} dB "
-                           f"by the end of {wave.path.name}")
-        return (wave.time[-1] - edge) / NS
+        # A record that ends unsettled gives no settling time at all, so a short record can never pass.
+        raise MeasureError(f"{label} edge never settled within {SETTLED_DB} dB of {final:.2f} dB "
+                           f"by the end of {wave.path.name} ({gains[-1]:.2f} dB in the last window)")
     return (outside[-1] + 1) * window / NS
 
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import mode
+from measure.waveform import MeasureError
 from synthetic import NS, mixer_record, uneven_time
 
 GAIN_LP = 2.0
@@ -40,8 +41,17 @@ def test_slower_edge_either_order(tmp_path, up, down):
     assert figures["settle_ns"] == pytest.approx(50)
 
 
-def test_never_settled(tmp_path, capsys):
+@pytest.mark.parametrize("stop_ns", [90, 400])
+def test_never_settled_fails_whatever_the_length(tmp_path, stop_ns):
+    time = uneven_time(stop_ns * NS, mean_step=4e-12)
+    # the up edge stays 1.6 dB above its final gain to the end of the record
+    mixer_record(tmp_path / "mode_up.txt", time, np.where(time < EDGE, GAIN_LP, GAIN_HL * 1.2))
+    mixer_record(tmp_path / "mode_down.txt", time, gain(time, GAIN_HL, GAIN_LP, 20, False))
+    with pytest.raises(MeasureError, match="up edge never settled"):
+        mode.figures(tmp_path)
+
+
+def test_never_settled_exits_nonzero(tmp_path, capsys):
     records(tmp_path, 50, 20, stop_ns=90)
-    figures = mode.figures(tmp_path)
-    assert figures["settle_up_ns"] == pytest.approx(40)
+    assert mode.main(["--dir", str(tmp_path)]) == 1
     assert "never settled" in capsys.readouterr().err
