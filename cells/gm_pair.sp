@@ -25,9 +25,9 @@ XMcas_p tank_p vb_cas drain_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=30
 XMcas_n tank_n vb_cas drain_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.3
 
 * TANK TUNING
-* tunes 6 nH to 2.4 GHz with the cascode drain and the quad's coupling path
-XCtank_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCtank_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* tunes 6 nH to 2.4 GHz with the cascode drain and the quad's coupling path (tuning sweep)
+XCtank_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCtank_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * WIRE LOADS
 Cw_rf_p rf_p vss 5f     $ input route
