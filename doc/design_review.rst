@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was read before any circuit work by reviewers who had no part in writing it. They
-worked concrete cases by hand from the kit's model cards and the specification, and reported
-only faults they could show with a failing case. A second reading of the plan followed later and
+The plan was read before any circuit work in three separate reviews by readers who had no part
+in writing it. Each review hunted one kind of fault: ordinary operation, limits and mode
+changes, and the budgets. The cases were worked from the kit's model cards and the
+specification, and nothing was simulated. Only faults shown with a failing case were reported. A second reading of the plan followed later and
 added the I/Q case (DR8). Each fault below is fixed in the first cut and names the run that
 shows the fix. The checks listed against a row are the ones that hold it in ``signoff run``.
 
