@@ -52,3 +52,4 @@ crossings: setup layout
 
 offset300: setup layout
 	signoff sim signoff/oshmix.toml offset --corner slow --samples 300
+	$(PYTHON) tools/offset_histogram.py
