@@ -10,10 +10,4 @@ XMfollow_n vdd ifc_n if_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180 nf=18 ad=
 XMsink_p if_p vb_buf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 XMsink_n if_n vb_buf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 
-* WIRE LOADS
-Cw_ifc_p ifc_p vss 4f     $ follower gate run
-Cw_ifc_n ifc_n vss 4f
-Cw_if_p if_p vss 8f       $ output to pad
-Cw_if_n if_n vss 8f
-Cw_vb_buf vb_buf vss 3f
 .ends if_buffer
