@@ -58,3 +58,59 @@ Cascode bias kicked by a mode step
 - Fix: the step legs have their own gate line fed from a second copy of the reference. vb_cas
   and vb_buf no longer move on a mode step.
 - Run: block bench of bias at slow with mode-pin steps at 50 ns.
+
+Layout failures
+---------------
+
+These were met while drawing the leaf cells in Magic. Each run named is a ``make layout`` or a
+``signoff run`` or ``signoff extract`` of the cell's own analog configuration.
+
+Empty generator devices in gm_pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: every device of gm_pair came out empty, and the Magic log showed
+  "wrong # args: should be snap value".
+- Cause: a helper procedure of the script was named ``snap``, which replaced Magic's own
+  ``snap`` command that the generators call.
+- Fix: the procedure was renamed ``grid``.
+- Run: ``make build/layout/gm_pair.gds``.
+
+Stale cells read back
+~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: a corrected gm_pair script still wrote the empty devices of the run before.
+- Cause: ``load gm_pair`` read the previous run's ``gm_pair.mag`` and its device cells from
+  ``build/layout``.
+- Fix: each script deletes its own ``.mag`` before it loads the cell.
+- Run: ``make build/layout/gm_pair.gds``.
+
+Pair drains not joined
+~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: the first extraction of gm_pair gave 72 transistors against 4 and 45 nets against 11.
+- Cause: each drain strap joined one pair column to one cascode column only, so the finger
+  groups of one side stayed apart.
+- Fix: metal2 buses for drain_p and drain_n between the pair and cascode rows, with the gate
+  buses moved below the pair.
+- Run: ``signoff extract signoff/gm_pair.toml gm_pair``.
+
+MIM spacing in gm_pair
+~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: DRC rule capm.11 (1.34 um from a MIM to other metal3).
+- Cause: the rf pins and the tank via pads sat too close to the MIMs.
+- Fix: the input MIM block and the tank MIMs were moved clear.
+- Run: ``signoff run signoff/gm_pair.toml``.
+
+Tank capacitance of the drawn pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: the extracted tank nodes first carried 37.5 fF to the drain nodes and 43.5 fF from
+  drain to vss, on top of the tuning MIM, and the tank peak fell by more than 100 MHz.
+- Cause: the generator's full-height metal1 over every 8 um diffusion, and the tank buses run
+  close together.
+- Fix: partial via coverage on the drain diffusions, tank buses spaced 1 um apart and the
+  tank_p straps necked where they pass under the tank_n bus. Drain to tank fell to 24.4 fF,
+  drain to vss to 29.4 fF and tank to tank from 13.0 to 7.6 fF. Each tank node still carries
+  about 55 fF more than its old wire-load estimate, and the tank MIMs were retuned for it.
+- Run: ``signoff extract signoff/gm_pair.toml gm_pair``, and the cell bench's ``tank_peak_ghz``.
