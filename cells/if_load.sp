@@ -20,8 +20,4 @@ XRdummy_right vdd vdd vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
 * 1.1 pF plus about 0.12 pF of switch drain and follower gate puts the pole near 500 MHz
 XCripple_p ifc_p vdd sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 XCripple_n ifc_n vdd sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-
-* WIRE LOADS
-Cw_ifc_p ifc_p vdd 6f     $ load strap
-Cw_ifc_n ifc_n vdd 6f
 .ends if_load

@@ -19,28 +19,33 @@ XRlo_n gate_n vb_lo vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 
 * SWITCHES
 * ifc_p takes lo_p from the rf_p side and lo_n from the rf_n side
-* 20 um for about 30 uA/um at the HL crossing, small enough to keep the LO load light
-XMsw_pp ifc_p gate_p src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMsw_pn ifc_n gate_n src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMsw_np ifc_p gate_n src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMsw_nn ifc_n gate_p src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 20 um a switch for about 30 uA/um at the HL crossing, small enough to keep the LO load light.
+* Each switch is two 10 um units of two 5 um fingers on a common centroid, one unit in each
+* row and half of the array, so every unit has its own mismatch draw.
+XMsw_pp_1 ifc_p gate_p src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsw_pp_2 ifc_p gate_p src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsw_pn_1 ifc_n gate_n src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsw_pn_2 ifc_n gate_n src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsw_np_1 ifc_p gate_n src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsw_np_2 ifc_p gate_n src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsw_nn_1 ifc_n gate_p src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsw_nn_2 ifc_n gate_p src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* SWITCH DUMMIES
+* One finger at each end of every half row, gate on vss, both diffusions on that row's source.
+XMdummy_p1 src_p vss src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdummy_p2 src_p vss src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdummy_p3 src_p vss src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdummy_p4 src_p vss src_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdummy_n1 src_n vss src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdummy_n2 src_n vss src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdummy_n3 src_n vss src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdummy_n4 src_n vss src_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * SINKS
-* 240 um / 0.5 um runs 5 uA/um at 1.2 mA and stays saturated from 0.15 V
+* 240 um / 0.5 um runs 5 uA/um at 1.2 mA and stays saturated from 0.15 V.
+* Both sinks are drawn as one row of 48 fingers whose drains alternate p n n p.
 XMsink_p src_p vb_sink vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 XMsink_n src_n vb_sink vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 
-* WIRE LOADS
-Cw_tank_p tank_p vss 4f   $ tank stub
-Cw_tank_n tank_n vss 4f
-Cw_src_p src_p vss 8f     $ quad source bus
-Cw_src_n src_n vss 8f
-Cw_lo_p lo_p vss 3f       $ LO stub
-Cw_lo_n lo_n vss 3f
-Cw_gate_p gate_p vss 4f   $ switch gate runs
-Cw_gate_n gate_n vss 4f
-Cw_ifc_p ifc_p vss 5f     $ switch drains
-Cw_ifc_n ifc_n vss 5f
-Cw_vb_lo vb_lo vss 2f
-Cw_vb_sink vb_sink vss 3f
 .ends quad
