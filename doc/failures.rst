@@ -78,11 +78,13 @@ Empty generator devices in gm_pair
 Stale cells read back
 ~~~~~~~~~~~~~~~~~~~~~
 
-- Symptom: a corrected gm_pair script still wrote the empty devices of the run before.
-- Cause: ``load gm_pair`` read the previous run's ``gm_pair.mag`` and its device cells from
-  ``build/layout``.
+- Symptom: a corrected gm_pair script still wrote the empty devices of the run before. In the
+  quad, the first run of the planted drain slip reported "the ports ifc_p and ifc_n are
+  shorted", and rebuilds stopped with "Can't place a cell on an exact copy of itself".
+- Cause: ``load CELL`` read the previous run's ``.mag`` and its device cells from
+  ``build/layout``, so a new drawing was painted over the old one.
 - Fix: each script deletes its own ``.mag`` before it loads the cell.
-- Run: ``make build/layout/gm_pair.gds``.
+- Run: ``make build/layout/gm_pair.gds``, and ``signoff run signoff/quad.toml`` (faults).
 
 Pair drains not joined
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -114,3 +116,38 @@ Tank capacitance of the drawn pair
   drain to vss to 29.4 fF and tank to tank from 13.0 to 7.6 fF. Each tank node still carries
   about 55 fF more than its old wire-load estimate, and the tank MIMs were retuned for it.
 - Run: ``signoff extract signoff/gm_pair.toml gm_pair``, and the cell bench's ``tank_peak_ghz``.
+
+Dropped MIM in if_load
+~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: LVS of if_load reported "cap_mim_m3_1: 1 in the layout, 2 in the schematic".
+- Cause: the second ripple MIM was generated exactly on top of the first, and Magic refused to
+  place it.
+- Fix: each new instance is generated at a spot of its own off the cell before it is moved.
+- Run: ``signoff run signoff/if_load.toml``.
+
+Mirrored MIMs in the quad
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: DRC found metal4 under 0.3 um from the LO drop to a MIM's bottom-plate contact strip.
+- Cause: ``sideways`` on a MIM instance did not persist, so the mirrored capacitor kept its
+  contact strip on the wrong side.
+- Fix: the MIMs are placed unmirrored and the drops moved inside the top plates. The capacitor
+  pairs are therefore not mirror images of each other.
+- Run: ``signoff run signoff/quad.toml``.
+
+Via1 on generator stripes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: 616 "Metal1 overlap of Via1" errors (via.5a) in the quad.
+- Cause: a 0.26 um via1 is wider than the generator's 0.23 um metal1 stripes.
+- Fix: the metal1 is widened round each via.
+- Run: ``signoff run signoff/quad.toml``.
+
+Guard-ring corner contacts
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: mcon.1 and mcon.2 errors at the corners of the quad's guard rings.
+- Cause: full via coverage on the top side and on the left and right sides of the same ring.
+- Fix: the side vias are drawn at 90% coverage.
+- Run: ``signoff run signoff/quad.toml``.
