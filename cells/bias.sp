@@ -24,8 +24,8 @@ XMp_cas vb_cas pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=
 XMp_sink vb_sink pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 * vb_sink high-linearity step, 6 fingers, so 50 uA and 1.2 mA
 XMp_sink_step vb_sink gate_quad_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-* vb_lo replica, 18 fingers, 75 uA, 15 uA/um in the 5 um replica
-XMp_lo vb_lo pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=144 nf=18 ad=20.88 as=23.2 pd=149.2 ps=165.8
+* vb_lo replica, 22 fingers, 75 uA for 15 uA/um in the 5 um replica and 17 uA for its divider
+XMp_lo vb_lo pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=176 nf=22 ad=25.52 as=27.84 pd=182.38 ps=198.96
 * vb_lo high-linearity step, 18 fingers, so 150 uA and 30 uA/um
 XMp_lo_step vb_lo gate_quad_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=144 nf=18 ad=20.88 as=23.2 pd=149.2 ps=165.8
 * vb_buf replica, 12 fingers, 50 uA, follower sink ratio 24 so 1.2 mA
@@ -67,7 +67,8 @@ XMn_cas_rep vb_gm vb_cas rep_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 n
 * VB_CAS GENERATOR
 * 4 um cascode copy at 12.5 uA/um on 8 kohm, which sets the pair drain near 0.45 V
 XMn_cas_gen vb_cas vb_cas cas_foot vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRcas cas_foot vss vss sky130_fd_pr__res_high_po w=1 l=23.5
+* 8.0 kohm at the generator's 1.41 um width
+XRcas cas_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=33.6
 
 * VB_SINK REPLICA
 * one 10 um finger of the 24-finger quad sink
@@ -77,12 +78,17 @@ XMn_sink_rep sink_drain vb_sink vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 
 XMn_sink_cas vb_sink vb_cas sink_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB_LO REPLICA
-* one 5 um finger of the 20 um switch on two 1.68 kohm units
-XMn_lo_rep vb_lo vb_lo lo_foot vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRlo_upper lo_foot lo_mid vss sky130_fd_pr__res_high_po w=1 l=4
-XRlo_lower lo_mid vss vss sky130_fd_pr__res_high_po w=1 l=4
-* shorts the lower unit in high linearity, so twice the current still drops about 0.25 V
-XMn_lo_short lo_mid mode_quad_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* One 5 um finger of the 20 um switch in a Vgs multiplier, so vb_lo is 1.4 times the switch
+* Vgs in both modes. The sink margin then follows the switch threshold and not the sheet
+* resistance. The divider is seven equal 9 kohm units, two above the gate and five below.
+XMn_lo_rep vb_lo lo_gate vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRlo_top1 vb_lo lo_top vss sky130_fd_pr__res_high_po w=0.69 l=18
+XRlo_top2 lo_top lo_gate vss sky130_fd_pr__res_high_po w=0.69 l=18
+XRlo_bot1 lo_gate lo_bot1 vss sky130_fd_pr__res_high_po w=0.69 l=18
+XRlo_bot2 lo_bot1 lo_bot2 vss sky130_fd_pr__res_high_po w=0.69 l=18
+XRlo_bot3 lo_bot2 lo_bot3 vss sky130_fd_pr__res_high_po w=0.69 l=18
+XRlo_bot4 lo_bot3 lo_bot4 vss sky130_fd_pr__res_high_po w=0.69 l=18
+XRlo_bot5 lo_bot4 vss vss sky130_fd_pr__res_high_po w=0.69 l=18
 
 * VB_BUF REPLICA
 * one 10 um finger of the 24-finger follower sink
@@ -97,29 +103,5 @@ XCd_cas vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd_lo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd_sink vb_sink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd_buf vb_buf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* WIRE LOADS
-Cw_iref iref vss 3f
-Cw_pgate pgate vss 10f    $ gate line along the mirror row
-Cw_pgate_step pgate_step vss 5f
-Cw_gate_gm_step gate_gm_step vss 2f
-Cw_gate_quad_step gate_quad_step vss 3f
-Cw_mode_gm mode_gm vss 2f
-Cw_mode_quad mode_quad vss 2f
-Cw_mode_gm_b mode_gm_b vss 1f
-Cw_mode_gm_on mode_gm_on vss 2f
-Cw_mode_quad_b mode_quad_b vss 1f
-Cw_mode_quad_on mode_quad_on vss 2f
-Cw_rep_drain rep_drain vss 1f
-Cw_cas_foot cas_foot vss 1f
-Cw_lo_foot lo_foot vss 1f
-Cw_sink_drain sink_drain vss 1f
-Cw_buf_drain buf_drain vss 1f
-Cw_lo_mid lo_mid vss 1f
-Cw_vb_gm vb_gm vss 5f
-Cw_vb_cas vb_cas vss 5f
-Cw_vb_lo vb_lo vss 5f
-Cw_vb_sink vb_sink vss 5f
-Cw_vb_buf vb_buf vss 5f
 
 .ends bias
