@@ -59,6 +59,22 @@ Cascode bias kicked by a mode step
   and vb_buf no longer move on a mode step.
 - Run: block bench of bias at slow with mode-pin steps at 50 ns.
 
+Quad sink margin following the sheet resistance
+-----------------------------------------------
+
+- Symptom: the quad sink margin (headroom bench, HL at -20 dBm at the pins) read 0.201 V at
+  ss, 1.5 V, -40 C with res and cap low, against 0.275 V at tt. Before the RF levels were named
+  at the pins, the same crossing read 0.150 V at -14 dBm.
+- Cause: vb_lo stood a diode-connected switch replica on res_high_po, so its margin over the
+  switch Vgs was the mirror current times a poly resistance. Low sheet resistance shrank it
+  just where the cold ss switch needs the most.
+- Fix: the replica is a Vgs multiplier. Its gate sits on a tap of seven equal res_high_po units
+  between vb_lo and vss, two above and five below, so vb_lo is 1.4 times the replica's Vgs in
+  both modes and the ratio is one of identical units. The worst margin over the crossings is
+  now 0.239 V (sf, 1.5 V, -40 C), and its spread over them fell from 146 to 41 mV.
+- Run: headroom bench at every corner of ``sweeps/crossings.toml``, schematic, before and
+  after.
+
 Layout failures
 ---------------
 
@@ -151,3 +167,15 @@ Guard-ring corner contacts
 - Cause: full via coverage on the top side and on the left and right sides of the same ring.
 - Fix: the side vias are drawn at 90% coverage.
 - Run: ``signoff run signoff/quad.toml``.
+
+Bias block layout rules
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: DRC of bias reported met1.6, capm.11 and capm.2b, via2 spacing, m1.2 and met3.6.
+- Cause: the lone gate contacts of the single-finger 0.15 um devices were under the metal1
+  area rule, the MIM pin stubs were within 1.34 um of capm, two via2 cuts of one net sat
+  0.385 um apart, a gate link ran close to a source via pad, and a metal3 pad of the vss via
+  stack was under the area rule.
+- Fix: a strap bar on the far gate row, the MIM stubs moved up, one shared cut, the link moved
+  and the pad grown.
+- Run: ``signoff run signoff/bias.toml --only drawn``.
