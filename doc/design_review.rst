@@ -92,3 +92,79 @@ shows the fix. The checks listed against a row are the ones that hold it in ``si
        the first quad's sink drain above 0.41 V. The I gain fell from 12.4 to 8.2 dB because the
        RF current splits between the quads. That deck is not kept, and no I/Q bench exists yet,
        so CI does not simulate the two-quad case.
+
+Review of first light
+---------------------
+
+The first working circuit was read again from its committed netlists, decks and measurement
+code, with runs of the committed circuit in decks kept outside the project. Three design cases
+came out of it. Each is fixed and held by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FL1
+     - LP at tt, RF swept with the LO 100 MHz below it. The gain was 11.9 dB at 2.1 GHz,
+       11.0 dB at 2.4 GHz and 10.6 dB at 2.5 GHz, so the tanks peaked near 2.1 GHz. Each tank
+       carried its 0.51 pF MIM plus the cascode drain and the quad's coupling path, and
+       extraction adds more.
+     - major
+     - The tank MIMs were cut to suit the extracted core, so that its gain peaks within 50 MHz
+       of 2.4 GHz at tt.
+     - ``make tuning`` (gain against RF frequency from 2.0 to 2.8 GHz in both modes),
+       recorded in ``doc/tuning.rst``.
+   * - FL2
+     - The lowest LP gain lies outside the sign-off corners. At ff, 1.5 V, 85 C with low
+       resistors and MIMs it was 8.14 dB, against 8.96 dB at the fast corner (1.95 V).
+     - minor
+     - No circuit change was needed. The case is kept as a row so that it is judged on every
+       landing.
+     - Row ``gain_lp`` at corner ``ff_hot_low`` of ``signoff/oshmix_crossings.toml``.
+   * - FL3
+     - The quad sink margin at ss, 1.5 V, -40 C with low resistors and MIMs sat on the own
+       row's 0.15 V. vb_lo's margin over the switch Vgs was an IR drop on res_high_po, which
+       shrinks with the sheet resistance just where a cold ss switch needs the most.
+     - major
+     - vb_lo comes from a Vgs multiplier on the switch replica, a ratio of equal res_high_po
+       units, so the margin follows the switch threshold.
+     - Row ``sink_margin`` at corner ``ss_cold_low_passives_low`` of
+       ``signoff/oshmix_crossings.toml``, and ``make crossings``.
+
+Review of the layout plan
+-------------------------
+
+One reader checked the plan for the layout against Magic's device generators and the rules
+signoff applies to drawn cells, with a device drawn and extracted to try each point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test or run
+   * - LR1
+     - The LO swap fault patched ``cells/quad.sp`` only. Once the quad has a layout key the
+       benches simulate its extraction, so the fault no longer failed ``function_tt``.
+     - The fault patches the schematic and the layout script with the same slip, and rebuilds
+       with ``make layout``. Every later circuit fault on a drawn cell does the same.
+     - The faults check of ``signoff/oshmix.toml``.
+   * - LR2
+     - With the top drawn and listed alone, signoff stopped because ``cells/oshmix.sp``
+       defined none of the leaf subcircuits it uses.
+     - ``cells/oshmix.sp`` starts with ``.include`` lines for the five leaf files.
+     - The lvs and spec checks of ``signoff/oshmix_top.toml``.
+   * - LR3
+     - The w = 1 res_high_po units (gm_pair gate bias, the vb_cas foot and the vb_lo units)
+       were to move to a drawn width only after the crossing and offset runs, which would then
+       describe a superseded circuit. The generators draw only 0.35, 0.69, 1.41, 2.85 and
+       5.73 um.
+     - The widths moved first, before any crossing or offset run.
+     - The lvs check of each leaf cell's analog configuration.
