@@ -362,6 +362,65 @@ via via3 [expr {$ax - 0.45}] 3.6 [expr {$ax + 0.45}] 5.0
 rect metal2 [expr {$ax - 0.45}] 3.6 [expr {$ax + 0.45}] 5.0
 via via2 [expr {$ax - 0.45}] 3.6 [expr {$ax + 0.45}] 5.0
 
+# GUARD RING
+# One tap ring round the switches, sinks and gate resistors. Beside the sinks it runs on their
+# own ring. Its left side rises at x = 58.5 and its bottom starts there, so that its metal
+# stays out of the 8 um fringe halo of the RF coupling caps, whose bottom plates are the tank
+# nodes.
+proc ring_side {x1 y1 x2 y2} {
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    rect psubdiff [expr {$left - 0.085}] [expr {$bottom - 0.085}] [expr {$right + 0.085}] [expr {$top + 0.085}]
+    rect locali [expr {$left - 0.085}] [expr {$bottom - 0.085}] [expr {$right + 0.085}] [expr {$top + 0.085}]
+    # Contacts stop 0.3 um short of each end, for the tap enclosure and to keep clear of the
+    # contacts of the ring they join.
+    if {$right - $left > $top - $bottom} {
+        set contact [list [expr {$left + 0.3}] [expr {$bottom - 0.085}] [expr {$right - 0.3}] [expr {$top + 0.085}]]
+    } else {
+        set contact [list [expr {$left - 0.085}] [expr {$bottom + 0.3}] [expr {$right + 0.085}] [expr {$top - 0.3}]]
+    }
+    rect psubdiffcont {*}$contact
+    rect viali {*}$contact
+    rect metal1 [expr {$left - 0.15}] [expr {$bottom - 0.15}] [expr {$right + 0.15}] [expr {$top + 0.15}]
+}
+
+# sides on the contact centre lines, ending on the sink ring's corners and top
+set ring_bottom 1.5
+set ring_top [expr {$ry + 7.69}]
+set ring_left [expr {$ax - 14.5}]
+set ring_right [expr {$ax + 19.53}]
+set sink_ring_bottom [expr {$sy - 5.785}]
+set sink_ring_top [expr {$sy + 5.785}]
+ring_side $ring_left $ring_bottom $ring_right $ring_bottom
+ring_side $ring_left $ring_bottom $ring_left $sink_ring_bottom
+ring_side $ring_right $ring_bottom $ring_right $sink_ring_bottom
+ring_side $ring_left $sink_ring_top $ring_left $ring_top
+ring_side $ring_right $sink_ring_top $ring_right $ring_top
+ring_side $ring_left $ring_top $ring_right $ring_top
+
+# right stub's strap onto the sink ring's own
+rect metal1 [expr {$ring_right - 0.115}] $sink_ring_bottom [expr {$ring_right + 0.115}] [expr {$sy - 5.0}]
+
+# bottom side up to the vss rail between the bias pins
+foreach x [list [expr {$ax - 13.5}] [expr {$ax - 7.0}] [expr {$ax - 2.5}] \
+                [expr {$ax + 7.0}] [expr {$ax + 13.0}] [expr {$ax + 19.0}]] {
+    set x1 [expr {$x - 0.5}]
+    set x2 [expr {$x + 0.5}]
+    set y1 [expr {$ring_bottom - 0.5}]
+    set y2 [expr {$ring_bottom + 0.5}]
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 $x2 $y2
+    via via1 $x1 $y1 $x2 $y2
+    via via2 $x1 $y1 $x2 $y2
+}
+
+# gate resistor ring up to the top side on m1
+foreach x [list [expr {$ax - 1.27}] [expr {$ax + 1.04}]] {
+    rect metal1 $x [expr {$ry + 7.0}] [expr {$x + 0.23}] $ring_top
+}
+
 # PINS
 pin ifc_p metal2 [expr {$width - 1.0}] $ifc_p_bottom $width $ifc_p_top
 rect metal2 $s2_start $ifc_p_bottom $width $ifc_p_top
