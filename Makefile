@@ -57,5 +57,5 @@ crossings: setup layout
 	cat build/crossings.rst
 
 offset300: setup layout
-	signoff sim signoff/oshmix.toml offset --corner slow --samples 300
+	signoff sim signoff/oshmix.toml offset --corner slow --samples 300 --schematic
 	$(PYTHON) tools/offset_histogram.py
