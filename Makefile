@@ -51,10 +51,13 @@ CROSSINGS := tt ss_hot_low ff_hot_low ff_cold_low ss_cold_high sf_cold_low fs_co
 	ss_cold_low_passives_low ff_hot_high_passives_high
 
 crossings: setup layout
+	signoff sim sweeps/crossings.toml conversion headroom power compression --schematic
+	$(PYTHON) tools/figure_table.py build/signoff/crossings.sim.conversion+headroom+power+compression/spec \
+		$(CROSSINGS) >build/crossings_schematic.rst
 	signoff sim sweeps/crossings.toml conversion headroom power compression
 	$(PYTHON) tools/figure_table.py build/signoff/crossings.sim.conversion+headroom+power+compression/spec \
-		$(CROSSINGS) >build/crossings.rst
-	cat build/crossings.rst
+		$(CROSSINGS) >build/crossings_extracted.rst
+	cat build/crossings_schematic.rst build/crossings_extracted.rst
 
 offset300: setup layout
 	signoff sim signoff/oshmix.toml offset --corner slow --samples 300 --schematic
