@@ -179,3 +179,32 @@ Bias block layout rules
 - Fix: a strap bar on the far gate row, the MIM stubs moved up, one shared cut, the link moved
   and the pad grown.
 - Run: ``signoff run signoff/bias.toml --only drawn``.
+
+Tank route against the quad's coupling MIM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: DRC of the top failed met3.2, met3.3d, m3.3cd and capm.11 at the quad's left edge.
+- Cause: the tank routes came in on metal3 and abutted the quad's pin strip. The quad's RF
+  coupling MIM sits 0.7 um inside that edge, so the extra metal3 made a 0.2 um notch with the
+  MIM's bottom plate and came within 1.34 um of the capacitor.
+- Fix: each tank route runs on metal2 and enters the pin strip through a column of nine via2
+  cuts 0.26 um from the capacitor.
+- Run: ``signoff run signoff/oshmix_top.toml --only drc,lvs,pex``.
+
+Stale top GDS after a script error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: make reported success while the top script had stopped on an error.
+- Cause: Magic exits with 0 after a Tcl error, so the old ``oshmix.gds`` stayed and the
+  Makefile's size test passed.
+- Fix: the script deletes its own GDS before it draws.
+- Run: ``make layout``.
+
+Top LVS against a changed leaf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: one whole run failed LVS on ``xbias/cas_foot``.
+- Cause: ``cells/bias.sp`` changed after the top was built, and the top embeds copies of the
+  leaf GDS files.
+- Fix: the top's GDS depends on every leaf GDS in the Makefile, so ``make layout`` rebuilds it.
+- Run: ``signoff run signoff/oshmix_top.toml``.
