@@ -60,21 +60,23 @@ XMp_off_quad gate_quad_step mode_quad_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 
 * VB_GM REPLICA STACK
 * one 8 um finger of the pair, pair mirror ratio 30
 XMn_pair_rep rep_drain vb_gm vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Four cascode fingers instead of one. The replica cascode sees about 0.25 V where
+* Four cascode fingers instead of one. The replica cascode sees only about 0.1 V where
 * the real one sees 1 to 1.4 V, and its lower Vgs makes up for the missing DIBL.
 XMn_cas_rep vb_gm vb_cas rep_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * VB_CAS GENERATOR
-* 4 um cascode copy at 12.5 uA/um on 8 kohm, which sets the pair drain near 0.45 V
+* 4 um cascode copy at 12.5 uA/um
 XMn_cas_gen vb_cas vb_cas cas_foot vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8.0 kohm at the generator's 1.41 um width
-XRcas cas_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=33.6
+* The foot is a diode of eight pair fingers at 0.8 uA/um, so the pair drain sits about
+* 0.1 V under vb_gm (0.48 to 0.67 V) and follows the pair's threshold. A resistor foot
+* would hold the drain near 0.43 V and leave the cascode over 1.95 V at 1.95 V and cold.
+XMn_cas_foot cas_foot cas_foot vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * VB_SINK REPLICA
 * one 10 um finger of the 24-finger quad sink
 XMn_sink_rep sink_drain vb_sink vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* The cascode holds the replica drain near the 0.3 V of the real sinks. A plain
-* diode at 0.7 V runs the sinks about 8% low through channel-length modulation.
+* The cascode holds the replica drain between 0.27 and 0.51 V, closer to the real sinks'
+* 0.25 to 0.3 V than a plain diode at 0.7 V, which ran the sinks about 8% low.
 XMn_sink_cas vb_sink vb_cas sink_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB_LO REPLICA

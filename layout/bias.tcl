@@ -222,14 +222,10 @@ set x [expr {max($x, $p_start(XMp_gm))}]
 set x [expr {[mos XMn_pair_rep sky130_fd_pr__nfet_01v8_lvt 8 0.15 1 $x $nmos_y bottom vss rep_drain vb_gm vss $vss_y] + $gap + 0.6}]
 set x [expr {[mos XMn_cas_rep sky130_fd_pr__nfet_01v8_lvt 8 0.15 4 $x $nmos_y bottom rep_drain vb_gm vb_cas vss $vss_y] + $gap}]
 
-# vb_cas generator and its foot
+# vb_cas generator and its diode foot
 set x [expr {max($x, $p_start(XMp_cas))}]
 set x [expr {[mos XMn_cas_gen sky130_fd_pr__nfet_01v8_lvt 4 0.15 1 $x $nmos_y bottom cas_foot vb_cas vb_cas vss $vss_y] + $gap}]
-lassign [resistor XRcas 1.41 33.6 $x $nmos_y] r0 r1 cas_x cas_top cas_bottom
-via1 $cas_x $cas_top
-stub cas_foot $cas_x $cas_top
-rect metal1 [expr {$cas_x - 0.3}] $cas_bottom [expr {$cas_x + 0.3}] $vss_y
-set x [expr {$r1 + $gap}]
+set x [expr {[mos XMn_cas_foot sky130_fd_pr__nfet_01v8_lvt 8 0.15 8 $x $nmos_y bottom vss cas_foot cas_foot vss $vss_y] + $gap}]
 
 # sink replica and its cascode
 set x [expr {max($x, $p_start(XMp_sink))}]
