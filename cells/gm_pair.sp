@@ -47,7 +47,7 @@ XMcas_n6 tank_n vb_cas drain_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=5 
 
 * TANK TUNING
 * tunes 6 nH to 2.4 GHz with the cascode drain and the quad's coupling path (tuning sweep)
-XCtank_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCtank_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCtank_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCtank_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 .ends gm_pair

@@ -1,5 +1,5 @@
 # tank MIM side in um (XCtank_p, XCtank_n)
-set tank_cap_um 8
+set tank_cap_um 8.5
 
 # HELPERS
 
