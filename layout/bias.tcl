@@ -3,16 +3,7 @@
 
 # HELPERS
 
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x0 $x1] x1 x0}
-    if {$y0 > $y1} {lassign [list $y0 $y1] y1 y0}
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Vias with their metal enclosures drawn around the centre point.
 proc via1 {x y} {

@@ -3,30 +3,12 @@ set tank_cap_um 8.5
 
 # HELPERS
 
-# Coordinates are in um and snap to the 5 nm grid.
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Square cut of the given size at a centre point.
 proc cut {layer cx cy size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
-}
-
-# Generator instance placed by the centre of its bounding box.
-proc device {name cx cy} {
-    select cell $name
-    set bounds [box values]
-    set width [magic::i2u [expr {[lindex $bounds 2] - [lindex $bounds 0]}]]
-    set height [magic::i2u [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
-    move to [grid [expr {$cx - $width / 2.0}]]um [grid [expr {$cy - $height / 2.0}]]um
-    select clear
 }
 
 proc pin {name layer x0 y0 x1 y1 index} {
@@ -70,7 +52,7 @@ foreach side {p n} sign {1 -1} {
         set cx [expr {$cin_left + $cin_width / 2.0 + ($unit - 1) * ($cin_width + $cin_gap)}]
         box values 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCin_${side}$unit w $cin_side l $cin_side
-        device XCin_${side}$unit $cx $cy
+        centre XCin_${side}$unit $cx $cy
 
         # top plate stub out past the bottom plate's m4 strip
         set plate_x [expr {$cx - 0.73}]
@@ -161,11 +143,11 @@ for {set group 0} {$group <= $last} {incr group} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt XMpair_$index w 8 l 0.15 nf $nf guard 0 viagate 0 \
         viasrc -30
-    device XMpair_$index $xc $y_pair
+    centre XMpair_$index $xc $y_pair
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt XMcas_$index w 8 l 0.15 nf $nf guard 0 viagate 0 \
         viasrc +30
-    device XMcas_$index $xc $y_cas
+    centre XMcas_$index $xc $y_cas
 
     # gate straps on li over the poly contacts, out to the runner
     foreach row [list $y_pair $y_cas] {
@@ -257,7 +239,7 @@ set res_n_x [expr {$cin_right + 5.6}]
 foreach side {p n} x [list $res_p_x $res_n_x] {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRg_$side l 9.5
-    device XRg_$side $x $y_res
+    centre XRg_$side $x $y_res
     cut via1 $x [expr {$y_res - 5.1}] 0.26
 }
 rect m2 [expr {$res_p_x - 0.2}] [expr {$bus_gate_p - 0.15}] [expr {$res_p_x + 0.2}] [expr {$y_res - 4.9}]
@@ -294,7 +276,7 @@ foreach side {p n} sign {1 -1} bus [list $tank_p_bus $tank_n_bus] {
     set cy [expr {$y_mid + $sign * (3.5 + $tank_height / 2.0)}]
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCtank_$side w $tank_cap_um l $tank_cap_um
-    device XCtank_$side $cx $cy
+    centre XCtank_$side $cx $cy
 
     set plate_x [expr {$cx - 0.73}]
     rect m3 [expr {$plate_x - 1.0}] $y0 [expr {$plate_x + 1.0}] $y1

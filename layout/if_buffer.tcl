@@ -1,25 +1,6 @@
 # HELPERS
 
-# Coordinates are in um and snap to the 5 nm grid.
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
-        [grid [expr {max($x0, $x1)}]]um [grid [expr {max($y0, $y1)}]]um
-    paint $layer
-}
-
-# Generator instance placed by the centre of its bounding box.
-proc device {name cx cy} {
-    select cell $name
-    set bounds [box values]
-    set width [magic::i2u [expr {[lindex $bounds 2] - [lindex $bounds 0]}]]
-    set height [magic::i2u [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
-    move to [grid [expr {$cx - $width / 2.0}]]um [grid [expr {$cy - $height / 2.0}]]um
-    select clear
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc pin {name layer x0 y0 x1 y1 index} {
     box values [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
@@ -80,7 +61,7 @@ foreach side {p n} sign {1 -1} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt XMfollow_$side w 10 l 0.15 nf $follower_nf \
         guard 0 viagate 0
-    device XMfollow_$side $follower_x [at [expr {$diffusion_bottom + 5.0}]]
+    centre XMfollow_$side $follower_x [at [expr {$diffusion_bottom + 5.0}]]
     box values 0 0 0 0
     if {$side eq "p"} {
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 XMsink_$side w 10 l 0.5 nf $sink_nf \
@@ -89,7 +70,7 @@ foreach side {p n} sign {1 -1} {
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 XMsink_$side w 10 l 0.5 nf $sink_nf \
             guard 0 viagate 0 topc 0 botc 1
     }
-    device XMsink_$side $sink_x [at [expr {$diffusion_bottom + 5.155}]]
+    centre XMsink_$side $sink_x [at [expr {$diffusion_bottom + 5.155}]]
 
     # VDD RAIL
     side_rect m1 0 14.2 $cell_right 16.2

@@ -2,28 +2,12 @@
 # (2.8 mA/um on m1 and m2, 6.8 mA/um on m3 and m4, 0.29 mA a via1 cut, 0.48 mA a via2 or
 # via3 cut), drawn at least twice as wide as the 1.5 mA a side that the load carries needs.
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
-}
-
-# Contacts sit 0.1 um inside the metal they join, for the enclosure rules.
-proc via {layer x1 y1 x2 y2} {
-    rect $layer [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-# Each new instance starts clear of the others, so that no two copies coincide.
-proc device {gencell name args} {
-    global spare
-    incr spare
-    box values [expr {-200.0 * $spare}] -200 [expr {-200.0 * $spare}] -200
-    magic::gencell sky130::$gencell $name {*}$args
 }
 
 proc place {name x y} {
@@ -46,7 +30,7 @@ set pitch 3.33
 set pad 1.405
 set ox 27.0
 set oy 14.0
-device sky130_fd_pr__res_high_po_2p85 Rload \
+generate sky130_fd_pr__res_high_po_2p85 Rload \
     w 2.85 l 7.8 nx 10 n_guard 1 viagt 100 viagl 90 viagr 90
 place Rload [expr {$ox - 17.285}] [expr {$oy - 6.855}]
 
@@ -98,9 +82,9 @@ set cap_width 25.36
 set cap_height 23.9
 set cap_left [expr {$ox - $cap_gap / 2 - $cap_width}]
 set cap_right [expr {$ox + $cap_gap / 2}]
-device sky130_fd_pr__cap_mim_m3_1 Cripple_p w 23.5 l 23.5
+generate sky130_fd_pr__cap_mim_m3_1 Cripple_p w 23.5 l 23.5
 place Cripple_p $cap_left $cap_bottom
-device sky130_fd_pr__cap_mim_m3_1 Cripple_n w 23.5 l 23.5
+generate sky130_fd_pr__cap_mim_m3_1 Cripple_n w 23.5 l 23.5
 place Cripple_n $cap_right $cap_bottom
 
 set width [expr {2 * $ox}]

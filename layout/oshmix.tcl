@@ -6,21 +6,7 @@
 
 # HELPERS
 
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
-        [grid [expr {max($x0, $x1)}]]um [grid [expr {max($y0, $y1)}]]um
-    paint $layer
-}
-
-# Contact area 0.1 um inside the metal rectangle that holds it.
-proc via {layer x0 y0 x1 y1} {
-    rect $layer [expr {min($x0, $x1) + 0.1}] [expr {min($y0, $y1) + 0.1}] \
-        [expr {max($x0, $x1) - 0.1}] [expr {max($y0, $y1) - 0.1}]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc via2_at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]

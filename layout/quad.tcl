@@ -3,15 +3,7 @@
 # via3 cut). Every DC path is drawn at least twice as wide as its current needs: the sink
 # and collector runs carry up to 1.2 mA, the vss run 2.4 mA.
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Contacts sit 0.1 um inside the metal they join, for the enclosure rules.
-proc via {layer x1 y1 x2 y2} {
-    rect $layer [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # A via1 on a 0.23 um generator stripe, with the stripe widened round it.
 proc stripe_via {x bottom top} {
@@ -28,14 +20,6 @@ proc pin {name layer x1 y1 x2 y2} {
 proc name {text layer x y} {
     box values [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
     label $text c $layer
-}
-
-# Each new instance starts clear of the others, so that no two copies coincide.
-proc device {gencell name args} {
-    global spare
-    incr spare
-    box values [expr {-200.0 * $spare}] -200 [expr {-200.0 * $spare}] -200
-    magic::gencell sky130::$gencell $name {*}$args
 }
 
 proc place {name x y} {
@@ -75,7 +59,7 @@ set qy 30.0
 set qlx [expr {$ax - 3.775}]
 set qrx [expr {$ax + 3.775}]
 foreach {half x} [list Qleft $qlx Qright $qrx] {
-    device sky130_fd_pr__nfet_01v8_lvt $half \
+    generate sky130_fd_pr__nfet_01v8_lvt $half \
         w 5 l 0.15 nf 6 m 2 guard 1 viagl 100 viagr 100
     place $half [expr {$x - 2.275}] [expr {$qy - 6.595}]
 }
@@ -222,7 +206,7 @@ name gate_p metal3 [expr {[lindex $gate_p_left 0] + 0.4}] [expr {$qy + 2.0}]
 # One generator row of 48 fingers of 10 um at L = 0.5. Drains alternate p n n p, so both
 # sinks share one centroid; the outer stripes and every other one are sources on vss.
 set sy 14.45
-device sky130_fd_pr__nfet_01v8 Msink \
+generate sky130_fd_pr__nfet_01v8 Msink \
     w 10 l 0.5 nf 48 guard 1 viagl 90 viagr 90 viagt 100
 place Msink [expr {$ax - 19.795}] [expr {$sy - 6.05}]
 
@@ -286,7 +270,7 @@ set rf_n_y 4.7
 set rf_p_y 32.5
 foreach {cap x y} [list Crf_n1 [lindex $rf_x 0] $rf_n_y Crf_n2 [lindex $rf_x 1] $rf_n_y \
                         Crf_p1 [lindex $rf_x 0] $rf_p_y Crf_p2 [lindex $rf_x 1] $rf_p_y] {
-    device sky130_fd_pr__cap_mim_m3_1 $cap w 22.4 l 22.4
+    generate sky130_fd_pr__cap_mim_m3_1 $cap w 22.4 l 22.4
     place $cap $x $y
 }
 foreach y [list $rf_n_y $rf_p_y] {
@@ -313,9 +297,9 @@ pin tank_n metal3 0 [expr {$rf_n_y + 5.0}] 0.6 [expr {$rf_n_y + 17.8}]
 set lo_y 57.0
 set lo_p_x [expr {$ax - 1.8 - 24.26}]
 set lo_n_x [expr {$ax + 1.8}]
-device sky130_fd_pr__cap_mim_m3_1 Clo_p w 22.4 l 22.4
+generate sky130_fd_pr__cap_mim_m3_1 Clo_p w 22.4 l 22.4
 place Clo_p $lo_p_x $lo_y
-device sky130_fd_pr__cap_mim_m3_1 Clo_n w 22.4 l 22.4
+generate sky130_fd_pr__cap_mim_m3_1 Clo_n w 22.4 l 22.4
 place Clo_n $lo_n_x $lo_y
 pin lo_p metal3 [expr {$lo_p_x + 6.0}] [expr {$lo_y + 22.0}] [expr {$lo_p_x + 18.0}] $height
 pin lo_n metal3 [expr {$lo_n_x + 6.0}] [expr {$lo_y + 22.0}] [expr {$lo_n_x + 18.0}] $height
@@ -336,7 +320,7 @@ via via2 {*}[lindex $drop_n 0] [expr {$qy + $low}] [lindex $drop_n 1] [expr {$qy
 
 # Gate resistors, rlo_p left and rlo_n right, gate ends down to their lines.
 set ry 47.96
-device sky130_fd_pr__res_high_po_0p35 Rlo \
+generate sky130_fd_pr__res_high_po_0p35 Rlo \
     w 0.35 l 9.1 nx 2 viagl 100 viagr 100
 place Rlo [expr {$ax - 1.42}] [expr {$ry - 7.46}]
 lassign $gate_p_line low high
