@@ -6,29 +6,16 @@ from pathlib import Path
 
 import numpy as np
 
+from figure_table import RecordError, read_post
+
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff" / "oshmix.sim.offset" / "spec" / "offset"
 OUTPUT = ROOT / "doc" / "offset" / "offset300.png"
 FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?\d+)_sample_(?P<sample>\d+)$")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 MODES = ("lp", "hl")
 
 
-class RecordError(Exception):
-    pass
-
-
 # READING
-
-def read_post(path):
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            raise RecordError(f"{path}: unparsed line '{line.strip()[:60]}'")
-        figures[match.group(1)] = float(match.group(2))
-    return figures
-
 
 def collect(runs):
     """Signed offsets in mV by (temperature, mode), one value a sample."""
