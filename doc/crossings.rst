@@ -1,0 +1,529 @@
+Corner crossings
+================
+
+The sign-off corners pair slow process with low supply and cold, and fast process with high
+supply and hot. The specification's ranges allow other pairings, so we ran each block's
+shortest benches (conversion, headroom, power and compression) once at every crossing below.
+The crossings live in ``sweeps/crossings.toml``, outside ``signoff/``, so CI does not run
+them. Two of them are kept as rows of ``signoff/oshmix_crossings.toml``, which CI does run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and MIMs
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_hot_low
+     - ss
+     - 1.5 V
+     - 85 C
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.5 V
+     - 85 C
+     - typical
+   * - ff_cold_low
+     - ff
+     - 1.5 V
+     - -40 C
+     - typical
+   * - ss_cold_high
+     - ss
+     - 1.95 V
+     - -40 C
+     - typical
+   * - sf_cold_low
+     - sf
+     - 1.5 V
+     - -40 C
+     - typical
+   * - fs_cold_low
+     - fs
+     - 1.5 V
+     - -40 C
+     - typical
+   * - ss_cold_low_passives_low
+     - ss
+     - 1.5 V
+     - -40 C
+     - low
+   * - ff_hot_high_passives_high
+     - ff
+     - 1.95 V
+     - 85 C
+     - high
+
+Results
+-------
+
+Both runs below are from ``make crossings`` on 2026-12-24, on the committed circuit with the
+tank MIMs at 8.5 um. The first run uses the schematic netlists (``--schematic``) and the second
+the extracted layout of the drawn top. Every row held at every crossing in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, schematic
+     - Worst, extracted
+   * - Conversion gain, LP
+     - at least 4 dB
+     - 9.94 dB (ff_hot_low)
+     - 10.47 dB (ff_hot_low)
+   * - Input P1dB, HL
+     - at least -20 dBm
+     - -14.77 dBm (ss_cold_low_passives_low)
+     - -14.41 dBm (sf_cold_low)
+   * - Peak drain-source voltage of pair and cascodes
+     - at most 1.95 V
+     - 1.855 V (ff_hot_high_passives_high)
+     - 1.873 V (ff_hot_high_passives_high)
+   * - Pair current over its mirror ratio
+     - at most 1.10
+     - 1.062 (ff_hot_high_passives_high)
+     - 1.080 (ff_hot_high_passives_high)
+   * - Lowest sink drain voltage
+     - at least 0.15 V
+     - 0.234 V (sf_cold_low)
+     - 0.244 V (sf_cold_low)
+
+Three crossings needed a repair before these runs, and each repair is in the failure log:
+
+- The lowest LP gain lies at ff_hot_low, not at the fast corner. No circuit change was needed,
+  and the case is the row ``gain_lp`` of ``signoff/oshmix_crossings.toml``.
+- The quad sink margin at ss_cold_low_passives_low sat on its limit while vb_lo's margin was an
+  IR drop on res_high_po. vb_lo now comes from a Vgs multiplier, and the case is the row
+  ``sink_margin`` of ``signoff/oshmix_crossings.toml``.
+- The cascode's drain-source voltage reached 2.07 V at ss_cold_high once the tanks were tuned to
+  2.4 GHz. The vb_cas foot is now a diode of pair fingers, so the pair drain follows the
+  threshold. This case is not kept as a CI row, because the two ff, hot, 1.95 V corners are
+  now the tightest and the fast corner is a sign-off corner.
+
+The ff_hot_high_passives_high crossing is the tightest for the cascode stress (77 mV of margin
+on the extracted core) and for the pair ratio (1.080 against 1.10).
+
+Every figure, schematic
+-----------------------
+
+The two tables were typed out by ``tools/figure_table.py`` from the run folders of
+``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_low
+     - ss_cold_high
+     - sf_cold_low
+     - fs_cold_low
+     - ss_cold_low_passives_low
+     - ff_hot_high_passives_high
+   * - compression.gain_small_db
+     - 13.38
+     - 11.58
+     - 11.09
+     - 14.43
+     - 15.24
+     - 14.34
+     - 14.92
+     - 13.36
+     - 12.89
+   * - compression.p1db_hl_dbm
+     - -12.93
+     - -11.45
+     - -11.16
+     - -14.7
+     - -14.63
+     - -14.72
+     - -14.73
+     - -14.77
+     - -11.24
+   * - compression.steps_past
+     - 4
+     - 4
+     - 3
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+     - 3
+   * - compression.vds_peak_v
+     - 1.632
+     - 1.278
+     - 1.413
+     - 1.267
+     - 1.678
+     - 1.297
+     - 1.254
+     - 1.258
+     - 1.855
+   * - conversion.gain_hl_db
+     - 13.37
+     - 11.58
+     - 11.09
+     - 14.42
+     - 15.23
+     - 14.33
+     - 14.91
+     - 13.36
+     - 12.89
+   * - conversion.gain_lp_db
+     - 12.23
+     - 10.49
+     - 9.939
+     - 13.32
+     - 14.19
+     - 13.18
+     - 13.9
+     - 12.21
+     - 11.8
+   * - conversion.gain_min_db
+     - 12.23
+     - 10.49
+     - 9.939
+     - 13.32
+     - 14.19
+     - 13.18
+     - 13.9
+     - 12.21
+     - 11.8
+   * - headroom.buffer_sink_margin_v
+     - 0.6877
+     - 0.3942
+     - 0.5159
+     - 0.4611
+     - 0.7286
+     - 0.4454
+     - 0.3317
+     - 0.3844
+     - 0.8696
+   * - headroom.if_cm_hl_v
+     - 0.8036
+     - 0.4903
+     - 0.6076
+     - 0.5883
+     - 0.8683
+     - 0.5706
+     - 0.4657
+     - 0.501
+     - 0.9783
+   * - headroom.if_cm_lp_v
+     - 0.9412
+     - 0.6292
+     - 0.7459
+     - 0.7119
+     - 1.002
+     - 0.6938
+     - 0.5925
+     - 0.608
+     - 1.144
+   * - headroom.quad_sink_margin_v
+     - 0.2624
+     - 0.2587
+     - 0.2418
+     - 0.2405
+     - 0.2765
+     - 0.2335
+     - 0.2625
+     - 0.2573
+     - 0.2656
+   * - headroom.sink_margin_v
+     - 0.2624
+     - 0.2587
+     - 0.2418
+     - 0.2405
+     - 0.2765
+     - 0.2335
+     - 0.2625
+     - 0.2573
+     - 0.2656
+   * - headroom.vb_lo_hl_v
+     - 1.025
+     - 1.07
+     - 0.938
+     - 0.979
+     - 1.118
+     - 0.9746
+     - 1.12
+     - 1.109
+     - 0.9442
+   * - headroom.vb_lo_lp_v
+     - 0.9527
+     - 0.9876
+     - 0.8619
+     - 0.9177
+     - 1.05
+     - 0.9111
+     - 1.056
+     - 1.042
+     - 0.8676
+   * - power.pair_ratio
+     - 1.003
+     - 0.9721
+     - 0.9789
+     - 0.9859
+     - 1.024
+     - 0.9181
+     - 0.988
+     - 0.9619
+     - 1.062
+   * - power.pair_ratio_hl
+     - 0.9977
+     - 0.9685
+     - 0.9725
+     - 0.9778
+     - 1.019
+     - 0.9149
+     - 0.9826
+     - 0.9579
+     - 1.053
+   * - power.pair_ratio_lp
+     - 1.003
+     - 0.9721
+     - 0.9789
+     - 0.9859
+     - 1.024
+     - 0.9181
+     - 0.988
+     - 0.9619
+     - 1.062
+   * - power.power_hl_mw
+     - 22.51
+     - 18.2
+     - 18.38
+     - 18.08
+     - 24.65
+     - 17.23
+     - 18.15
+     - 17.78
+     - 25.56
+   * - power.power_lp_mw
+     - 18.43
+     - 14.87
+     - 15.04
+     - 14.85
+     - 20.22
+     - 14.09
+     - 14.87
+     - 14.55
+     - 20.98
+
+Every figure, extracted
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_low
+     - ss_cold_high
+     - sf_cold_low
+     - fs_cold_low
+     - ss_cold_low_passives_low
+     - ff_hot_high_passives_high
+   * - compression.gain_small_db
+     - 13.62
+     - 11.8
+     - 11.51
+     - 14.64
+     - 15.22
+     - 14.77
+     - 14.68
+     - 13.42
+     - 13.19
+   * - compression.p1db_hl_dbm
+     - -12.7
+     - -11.33
+     - -11.05
+     - -14.38
+     - -14.22
+     - -14.41
+     - -14.31
+     - -14.37
+     - -11.15
+   * - compression.steps_past
+     - 4
+     - 3
+     - 3
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+     - 3
+   * - compression.vds_peak_v
+     - 1.655
+     - 1.447
+     - 1.439
+     - 1.279
+     - 1.686
+     - 1.326
+     - 1.244
+     - 1.278
+     - 1.873
+   * - conversion.gain_hl_db
+     - 13.61
+     - 11.79
+     - 11.51
+     - 14.63
+     - 15.21
+     - 14.76
+     - 14.67
+     - 13.41
+     - 13.19
+   * - conversion.gain_lp_db
+     - 12.54
+     - 10.75
+     - 10.47
+     - 13.58
+     - 14.16
+     - 13.75
+     - 13.56
+     - 12.34
+     - 12.15
+   * - conversion.gain_min_db
+     - 12.54
+     - 10.75
+     - 10.47
+     - 13.58
+     - 14.16
+     - 13.75
+     - 13.56
+     - 12.34
+     - 12.15
+   * - headroom.buffer_sink_margin_v
+     - 0.6853
+     - 0.3939
+     - 0.5113
+     - 0.4576
+     - 0.7308
+     - 0.4368
+     - 0.3388
+     - 0.3848
+     - 0.8653
+   * - headroom.if_cm_hl_v
+     - 0.8035
+     - 0.4913
+     - 0.6064
+     - 0.5868
+     - 0.8695
+     - 0.5674
+     - 0.4688
+     - 0.5019
+     - 0.9767
+   * - headroom.if_cm_lp_v
+     - 0.9409
+     - 0.6292
+     - 0.7453
+     - 0.7111
+     - 1.002
+     - 0.6919
+     - 0.5938
+     - 0.608
+     - 1.143
+   * - headroom.quad_sink_margin_v
+     - 0.2764
+     - 0.2722
+     - 0.2556
+     - 0.253
+     - 0.2907
+     - 0.2443
+     - 0.2778
+     - 0.2708
+     - 0.2799
+   * - headroom.sink_margin_v
+     - 0.2764
+     - 0.2722
+     - 0.2556
+     - 0.253
+     - 0.2907
+     - 0.2443
+     - 0.2778
+     - 0.2708
+     - 0.2799
+   * - headroom.vb_lo_hl_v
+     - 1.026
+     - 1.07
+     - 0.938
+     - 0.9791
+     - 1.118
+     - 0.9745
+     - 1.12
+     - 1.109
+     - 0.9442
+   * - headroom.vb_lo_lp_v
+     - 0.9527
+     - 0.9876
+     - 0.862
+     - 0.9178
+     - 1.05
+     - 0.911
+     - 1.056
+     - 1.042
+     - 0.8677
+   * - power.pair_ratio
+     - 1.003
+     - 0.9547
+     - 0.9961
+     - 1.01
+     - 0.9994
+     - 0.9501
+     - 0.9542
+     - 0.9381
+     - 1.08
+   * - power.pair_ratio_hl
+     - 0.9977
+     - 0.9521
+     - 0.9887
+     - 1.001
+     - 0.9956
+     - 0.9455
+     - 0.9503
+     - 0.9356
+     - 1.07
+   * - power.pair_ratio_lp
+     - 1.003
+     - 0.9547
+     - 0.9961
+     - 1.01
+     - 0.9994
+     - 0.9501
+     - 0.9542
+     - 0.9381
+     - 1.08
+   * - power.power_hl_mw
+     - 22.51
+     - 17.98
+     - 18.61
+     - 18.38
+     - 24.25
+     - 17.66
+     - 17.7
+     - 17.49
+     - 25.86
+   * - power.power_lp_mw
+     - 18.44
+     - 14.68
+     - 15.24
+     - 15.13
+     - 19.87
+     - 14.47
+     - 14.49
+     - 14.29
+     - 21.25
