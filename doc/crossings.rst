@@ -5,7 +5,7 @@ The sign-off corners pair slow process with low supply and cold, and fast proces
 supply and hot. The specification's ranges allow other pairings, so we ran each block's
 shortest benches (conversion, headroom, power and compression) once at every crossing below.
 The crossings live in ``sweeps/crossings.toml``, outside ``signoff/``, so CI does not run
-them. Two of them are kept as rows of ``signoff/oshmix_crossings.toml``, which CI does run.
+them. Three of them are kept as rows of ``signoff/oshmix_crossings.toml``, which CI does run.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,7 @@ Three crossings needed a repair before these runs, and each repair is in the fai
   ``sink_margin`` of ``signoff/oshmix_crossings.toml``.
 - The cascode's drain-source voltage reached 2.07 V at ss_cold_high once the tanks were tuned to
   2.4 GHz. The vb_cas foot is now a diode of pair fingers, so the pair drain follows the
-  threshold. This case is not kept as a CI row, because the two ff, hot, 1.95 V corners are
-  now the tightest and the fast corner is a sign-off corner.
+  threshold, and the case is the row ``vds_peak`` of ``signoff/oshmix_crossings.toml``.
 
 The ff_hot_high_passives_high crossing is the tightest for the cascode stress (77 mV of margin
 on the extracted core) and for the pair ratio (1.080 against 1.10).
