@@ -5,8 +5,8 @@ Each tank is an off-core 6 nH coil with Q = 6 against the tank MIM in gm_pair, t
 drain, the wiring and the quad's coupling path. The quad's path counts for most of the load,
 because each 2 pF coupling MIM sees the sink drain and switch sources behind it, and the drawn
 quad adds about 92 fF of fringe from each tank node to its source node. First light carried a
-16 um tank MIM (0.51 pF), and its gain peaked near 2.1 GHz. The extracted core peaked at
-2.15 GHz with the 12 um MIM that tuned the schematic, so the MIM is now 8.5 um (about 0.15 pF)
+16 um tank MIM (0.51 pF), and its gain peaked near 2.1 GHz. With its four RF cells extracted the core
+peaked at 2.15 GHz with the 12 um MIM that tuned the schematic, so the MIM is now 8.5 um (about 0.15 pF)
 a side, sized on the extracted top.
 
 ``make tuning`` sweeps the RF from 2.0 to 2.8 GHz in 50 MHz steps, with the LO 100 MHz below
