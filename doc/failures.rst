@@ -75,6 +75,25 @@ Quad sink margin following the sheet resistance
 - Run: headroom bench at every corner of ``sweeps/crossings.toml``, schematic, before and
   after.
 
+Cascode over 1.95 V at 1.95 V and cold
+--------------------------------------
+
+- Symptom: the own row ``vds_peak`` read 2.066 V at ss, 1.95 V, -40 C, and 1.934 V at the fast
+  corner, once the tanks were tuned to 2.4 GHz.
+- Cause: the vb_cas foot was an 8 kohm resistor, which held the pair drain near 0.42 V at every
+  supply. At ss, 1.95 V, -40 C the cascode took 1.48 V DC and 0.585 V of tank swing at the 1 dB
+  step. Raising vb_cas evenly was no cure, because the replica cascode over the replica pair
+  had only 0.114 V left at ff, 85 C, 1.95 V with high resistors.
+- Fix: the foot is a diode of eight 8 um pair fingers at 0.8 uA/um, so the pair drain sits
+  about 0.1 V under vb_gm (0.48 to 0.67 V) and follows the pair's threshold. The worst is now
+  1.889 V at the fast corner. A lengthened sink-replica cascode was tried against the side
+  effect below and dropped, because its drain collapsed to 0.1 V at fast in HL.
+- Side effect: vb_cas now spans 1.08 to 1.46 V, so the quad sink replica's drain sits at 0.27
+  to 0.51 V against the real sinks' 0.25 to 0.30 V. The quad sinks run about 6% low in HL at
+  ss and cold, and P1dB fell by 0.3 to 1.1 dB, still more than 5 dB clear of its limit.
+- Run: compression bench at every crossing of ``sweeps/crossings.toml`` and at the sign-off
+  corners, extracted cells, before and after.
+
 Layout failures
 ---------------
 
