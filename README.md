@@ -22,39 +22,88 @@ reference into every bias voltage and switches the two mode currents.
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/oshmix.toml` on the
-committed tree (2026-12-24), on the schematic netlists with junction areas and estimated wire
-loads. Nothing here is drawn or extracted yet, and the Verilog-A model is not built yet, so the
-model rows are not measured. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high
-resistor and MIM) and fast (ff, 1.95 V, 85 C, low resistor and MIM).
+The extracted figures below come from one whole `signoff run signoff/oshmix.toml` on the
+committed tree (2026-12-24). signoff extracts the drawn top from its layout (capacitance only)
+and simulates that netlist at every corner. The schematic figures beside them are from the
+first whole run on the schematic netlists, before the layout, the tank retune and the bias
+repairs, and are kept for comparison. The Verilog-A model is not built yet, so the model rows
+are not measured. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high resistor and
+MIM) and fast (ff, 1.95 V, 85 C, low resistor and MIM).
 
-| Row | Limit | tt | slow | fast | Source |
-|---|---|---|---|---|---|
-| Conversion gain, LP | at least 4 dB | 10.95 dB | 12.39 dB | 8.96 dB | schematic |
-| Conversion gain, HL | | 12.38 dB | 13.90 dB | 10.22 dB | schematic |
-| Input P1dB, HL | at least -20 dBm | -11.51 dBm | -13.16 dBm | -10.32 dBm | schematic |
-| IF offset, worst of 30 samples at -40 and 85 C, both modes | at most 30 mV | | 5.85 mV | | schematic |
-| Mode settling, worse edge | at most 200 ns | 40 ns | 40 ns | 30 ns | schematic |
-| Supply power, HL (coils included) | at most 26 mW | 22.75 mW | 18.03 mW | 25.80 mW | schematic |
-| Supply power, LP | | 18.55 mW | 14.73 mW | 21.03 mW | schematic |
-| Pair current over its mirror ratio | at most 1.10 | 0.996 | 0.962 | 1.052 | schematic |
-| Lowest sink drain voltage, LO on, -20 dBm in HL | at least 0.15 V | 0.226 V | 0.206 V | 0.231 V | schematic |
-| Lowest quad sink drain, offset samples | at least 0.15 V | | 0.357 V | | schematic |
-| Peak drain-source voltage of pair and cascodes up to P1dB | at most 1.95 V | 1.65 V | 1.40 V | 1.85 V | schematic |
-| Model gain against transistors, LP and HL | at most 1 dB | | | | not built |
-| IIP3, HL, from the model (stretch) | at least -8 dBm | | | | not built |
+| Row | Limit | tt | slow | fast | Source | Schematic, first light (tt / slow / fast) |
+|---|---|---|---|---|---|---|
+| Conversion gain, LP | at least 4 dB | 12.54 dB | 14.32 dB | 10.00 dB | extracted | 10.95 / 12.39 / 8.96 dB |
+| Conversion gain, HL | | 13.61 dB | 15.39 dB | 11.10 dB | extracted | 12.38 / 13.90 / 10.22 dB |
+| Input P1dB, HL | at least -20 dBm | -12.70 dBm | -14.13 dBm | -11.28 dBm | extracted | -11.51 / -13.16 / -10.32 dBm |
+| IF offset, worst of 30 samples at -40 and 85 C, both modes | at most 30 mV | | 6.30 mV | | extracted | 5.85 mV |
+| Mode settling, worse edge | at most 200 ns | 30 ns | 40 ns | 30 ns | extracted | 40 / 40 / 30 ns |
+| Supply power, HL (coils included) | at most 26 mW | 22.51 mW | 17.45 mW | 25.90 mW | extracted | 22.75 / 18.03 / 25.80 mW |
+| Supply power, LP | | 18.44 mW | 14.27 mW | 21.27 mW | extracted | 18.55 / 14.73 / 21.03 mW |
+| Pair current over its mirror ratio | at most 1.10 | 1.003 | 0.938 | 1.080 | extracted | 0.996 / 0.962 / 1.052 |
+| Lowest sink drain voltage, LO on, -20 dBm at the pins in HL | at least 0.15 V | 0.276 V | 0.273 V | 0.279 V | extracted | 0.226 / 0.206 / 0.231 V at -14 dBm |
+| Lowest quad sink drain, offset samples | at least 0.15 V | | 0.341 V | | extracted | 0.357 V |
+| Peak drain-source voltage of pair and cascodes up to P1dB | at most 1.95 V | 1.65 V | 1.25 V | 1.89 V | extracted | 1.65 / 1.40 / 1.85 V |
+| Model gain against transistors, LP and HL | at most 1 dB | | | | not built | |
+| IIP3, HL, from the model (stretch) | at least -8 dBm | | | | not built | |
 
-The power limit applies at tt only. The fast-corner HL power is listed for reference.
-What is still open stands in `signoff/pending`, which CI prints.
+The power limit applies at tt only. The fast-corner HL power is listed for reference. Before
+the RF levels were named at the pins, the headroom bench ran 6 dB hotter than its name, so its
+first-light figures are at -14 dBm at the pins.
+
+The corner crossings (`doc/crossings.rst`), the tank tuning (`doc/tuning.rst`) and the
+300-sample offset run (`doc/offset.rst`) are recorded in `doc/`. Three crossings are kept as
+rows of `signoff/oshmix_crossings.toml`, which CI runs. What is still open stands in
+`signoff/pending`, which CI prints.
+
+## RF levels
+
+A deck names its RF level as the power at the pins: the differential pin voltage referred to
+100 ohm, as the specification defines input power and as every figure is measured. The pins
+are nearly open at 2.4 GHz (they see 95% of the source EMF), so the fixture's `rf_emf(dbm)` is
+the EMF that gives that pin voltage into an open circuit. The available power of the 100 ohm
+source is 6 dB lower than the pin level.
+
+## Layout
+
+![Drawn core](doc/layout/oshmix.png)
+
+The core is 312.6 um by 215.3 um (67,307 um2). Each cell is a short Magic Tcl script in
+`layout/` that places the kit's device generators and joins them with straight metal, and
+`layout/oshmix.tcl` places the five cells on a fixed floorplan. gm_pair sits at the left with
+the quad to its right, joined by mirrored 13 um tank routes. The IF load and buffer sit right
+of the quad, and the bias block runs along the bottom. The picture is drawn by
+`tools/layout_png.py` from `build/layout/oshmix.gds`.
+
+| Cell | Area | Matching |
+|---|---|---|
+| gm_pair | 8,953 um2 | pair and cascodes in 12 groups of five 8 um fingers, p n n p p n n p p n n p, cascode groups over pair groups, one guard ring |
+| quad | 8,080 um2 | switch units in a common centroid (pp pn, np nn over nn np, pn pp) with dummies, sinks interdigitated, one guard ring round the whole quad |
+| if_load | 2,641 um2 | ten units in one row, dummy, p n p n p n p n, dummy |
+| if_buffer | 1,082 um2 | each follower beside its own sink, the n side mirrored below the p side |
+| bias | 22,519 um2 | each PMOS mirror leg above the replica it feeds |
+
+Every cell has its own configuration `signoff/CELL.toml` of kind analog, with drc, lvs and
+one row on a bench that holds the cell alone, and the top has `signoff/oshmix_top.toml`.
+The tank pins are labelled between gm_pair and the quad, inside the core, because a route to
+the edge would add tank capacitance. The coils must reach them from above.
 
 ## Commands
 
     make sim     # main job: every bench at the typical corner, printing its figures
-    make test    # pytest of the measurement code, then signoff run on every configuration
+    make test    # pytest, the layout from source, then signoff run on every configuration
 
-Both install the Python packages they need (`requirements.txt`) on first use. `make gmid`
-reruns the gm/ID sweep in `doc/gmid/`. `.ci/run` installs make if it is missing, prints
-`signoff/pending` and calls `make test`.
+Both install the Python packages they need (`requirements.txt`) on first use. `.ci/run`
+installs make if it is missing, prints `signoff/pending` and calls `make test`.
+
+Longer runs stay outside CI, and each prints its figures:
+
+| Target | Run | Record |
+|---|---|---|
+| `make layout` | every cell's Magic script into `build/layout/` | |
+| `make gmid` | gm/ID sweep of the devices the cells use | `doc/gmid/` |
+| `make tuning` | gain against RF frequency, 2.0 to 2.8 GHz, both modes, extracted top at tt | `doc/tuning.rst` |
+| `make crossings` | conversion, headroom, power and compression at nine crossings, schematic and extracted | `doc/crossings.rst` |
+| `make offset300` | the offset bench with 300 samples at slow, -40 and 85 C, schematic | `doc/offset.rst` |
 
 ## Ports of the core (`oshmix`)
 
@@ -63,7 +112,7 @@ reruns the gm/ID sweep in `doc/gmid/`. `.ci/run` installs make if it is missing,
 | vdd, vss | supply | 1.5 to 1.95 V, one supply |
 | rf_p, rf_n | in | RF from the LNA, AC-coupled inside |
 | lo_p, lo_n | in | LO, 0 dBm from 100 ohm differential, AC-coupled inside |
-| tank_p, tank_n | inout | cascode drains, off-core 6 nH coils to vdd |
+| tank_p, tank_n | inout | cascode drains, off-core 6 nH coils to vdd, labelled inside the core |
 | if_p, if_n | out | buffered IF into 1 kohm and 1 pF differential |
 | iref | in | 50 uA reference current into the pin |
 | mode_gm, mode_quad | in | static CMOS levels, 1 raises the transconductor or quad current |
@@ -82,12 +131,14 @@ settings are extra modes and are not characterised.
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE block a file, and the top `oshmix.sp` that wires them |
+| `layout/` | one Magic Tcl script a cell and the top, with the helpers they share in `common.tcl` |
 | `benches/` | ngspice decks and the application fixture (coils, sources, IF load) |
 | `measure/` | tone projection and the figures each bench prints, run as the decks' post scripts |
-| `tests/` | pytest tests of `measure/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
-| `tools/gmid.py` | gm/ID sweep of the devices the cells use |
-| `doc/` | design notes, the design review table and the failure log |
+| `tests/` | pytest tests of `measure/` and `tools/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and corners, and the pending list |
+| `sweeps/` | configurations of the long runs outside CI (crossings, tuning) |
+| `tools/` | gm/ID sweep, figure tables, offset histogram and layout picture |
+| `doc/` | design notes, review table, failure log, and the crossing, tuning and offset records |
 
 ## Tools
 
@@ -95,23 +146,25 @@ settings are extra modes and are not characterised.
 |---|---|
 | `signoff` | the project's sign-off. It runs the benches at every corner and judges each row. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list |
 | ngspice 45 | every simulation, one thread a run |
-| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models from `libs.tech/combined` |
+| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models from `libs.tech/combined`, Magic's device generators |
+| Magic 8.3 | the layout scripts, and signoff's extraction and DRC |
+| Netgen and KLayout | signoff's LVS and DRC, and the layout picture (KLayout's Python module in `$PYTHON_EXE`) |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | the measurement code, its tests and the gm/ID plot |
 | GNU make | drives the above |
 
 ## CPU time
 
-Measured with `signoff sim` on one thread a run, user time including the post script, on the
-committed circuit.
+Each figure is the time of one run on the extracted top, one thread a run, taken from the
+last whole `signoff run signoff/oshmix.toml` while eight runs shared the eight cores.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conversion | 7 s | 9 s | 11 s |
-| compression | 21 s | 22 s | 23 s |
-| mode | 65 s | 68 s | 76 s |
-| power | 7 s | 8 s | 11 s |
-| headroom | 7 s | 8 s | 10 s |
-| offset (60 runs, slow only) | | 513 s | |
+| conversion | 55 s | 43 s | 48 s |
+| compression | 161 s | 134 s | 152 s |
+| mode | 300 s | 294 s | 285 s |
+| power | 60 s | 68 s | 65 s |
+| headroom | 67 s | 56 s | 45 s |
+| offset (60 runs, slow only) | | 2,938 s | |
 
-A whole `signoff run signoff/oshmix.toml` with its planted fault took about 2 minutes on 8
-cores.
+That whole run, with its planted fault, took 12 minutes 50 seconds on 8 cores (78 CPU
+minutes). The schematic runs of first light took about a fifth of these times.
