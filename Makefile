@@ -16,7 +16,7 @@ build/.setup: requirements.txt
 	touch $@
 
 # MAIN JOB
-sim: setup
+sim: setup layout
 	@for bench in $(BENCHES); do signoff sim signoff/oshmix.toml $$bench --corner tt || exit 1; done
 
 # LAYOUT
