@@ -1,10 +1,10 @@
 Design notes
 ============
 
-These notes hold the budgets of the first working circuit. The device figures come from the
-gm/ID sweep in ``doc/gmid/`` (``make gmid``, written by ``tools/gmid.py``), and the circuit
-figures from the whole ``signoff run signoff/oshmix.toml`` that the README quotes. Every circuit
-figure here is from the schematic netlists. Nothing is drawn or extracted yet.
+These notes hold the budgets of the drawn core. The device figures come from the gm/ID sweep in
+``doc/gmid/`` (``make gmid``, written by ``tools/gmid.py``). The circuit figures come from the
+whole ``signoff run signoff/oshmix.toml`` of 2026-12-24 that the README quotes, on the
+extracted layout of the top, unless a figure says it is from the schematic.
 
 Device operating points
 -----------------------
@@ -48,22 +48,37 @@ Current
 -------
 
 The pair runs 3.0 mA a side in LP and 3.5 mA in HL, the quad sinks 0.6 and 1.2 mA, and the
-followers 1.2 mA in both modes. The bias block takes about 0.4 mA in LP and 0.5 mA in HL besides
-the reference. The power bench measures 10.3 mA (18.55 mW) in LP and 12.6 mA (22.75 mW) in HL at
+followers 1.2 mA in both modes. The power bench measures 18.44 mW in LP and 22.51 mW in HL at
 tt and 1.8 V, coils included, against the 26 mW limit. At fast and 1.95 V the HL power is
-25.8 mW, but the limit applies at tt only.
+25.90 mW, but the limit applies at tt only.
 
 The pair current is set by a replica stack of one pair finger under a cascode, so the pair's
-drain sits within a few tens of mV of the replica's. The pair draws between 0.96 and 1.05 times
-its mirror ratio over the three corners.
+drain sits within a few tens of mV of the replica's. The pair draws between 0.94 and 1.08 times
+its mirror ratio over the three corners, and 1.080 at the worst crossing (ff, 1.95 V, 85 C with
+high resistors).
+
+Bias
+----
+
+- vb_cas comes from a 4 um cascode copy standing on a diode of eight pair fingers at
+  0.8 uA/um. The pair drain then sits about 0.1 V under vb_gm, between 0.48 and 0.67 V over the
+  corners, and follows the pair's threshold. This keeps the cascode under 1.95 V at 1.95 V and
+  cold, where a resistor foot held the drain at 0.42 V and the cascode reached 2.07 V.
+- vb_lo comes from a Vgs multiplier on a 5 um switch replica: its gate sits on a tap of seven
+  equal res_high_po units, two above and five below, so vb_lo is 1.4 times the replica's Vgs
+  in both modes. The quad sink margin then follows the switch threshold and not the sheet
+  resistance. vb_lo reads 0.95 V (LP) and 1.03 V (HL) at tt.
+- The sink replicas' cascodes share vb_cas, whose wider range now holds the quad sink replica's
+  drain at 0.27 to 0.51 V against the real sinks' 0.25 to 0.30 V. The quad sinks run about 6%
+  low in HL at ss and cold. A separate gate for those cascodes would restore the current; it
+  is not built, because P1dB keeps more than 5 dB of margin.
 
 Gain
 ----
 
 The gain is (2/pi) gm R_L times the losses of the input divider, the current lost in the tank
 and in the quad's output resistance, the ripple pole and the follower. The first two factors
-come from the sweep and from the load's resistance at each corner. The measured gain then puts
-the lumped losses at about 6.5 dB at every corner.
+come from the sweep and from the load's resistance at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -84,44 +99,63 @@ the lumped losses at about 6.5 dB at every corner.
      - 17.4 dB
      - 19.5 dB
      - 15.2 dB
-   * - measured conversion gain
-     - 10.95 dB
-     - 12.39 dB
-     - 8.96 dB
+   * - measured conversion gain, extracted
+     - 12.54 dB
+     - 14.32 dB
+     - 10.00 dB
    * - lumped losses
-     - 6.5 dB
-     - 7.1 dB
-     - 6.2 dB
+     - 4.9 dB
+     - 5.2 dB
+     - 5.2 dB
 
-The fast corner is the tightest at 8.96 dB, which leaves about 5 dB for extraction against the
-4 dB floor.
+The tanks now peak at 2.40 GHz (LP) and 2.42 GHz (HL) on the extracted top, where first light
+peaked near 2.1 GHz, and that returned about 1.5 dB. The 8.5 um tank MIMs are sized on the
+extraction, which puts about 170 fF on each tank node besides the MIM. ``doc/tuning.rst`` has
+the sweep. The lowest LP gain over the ranges is 10.47 dB at ff, 1.5 V, 85 C (extracted).
 
 Headroom
 --------
 
-The slow corner in HL is the worst case. The load drops about 0.34 V, so the IF nodes sit near
-1.16 V and the follower outputs at 0.42 V. vb_lo sits at 1.11 V, which keeps the quad sinks
-clear at the LO crossing and the on switch saturated at the LO peak. The lowest sink drain seen
-with the LO on and -20 dBm in HL is 0.206 V (follower sink, IF trough). The pair's drain sits
-near 0.43 V under its cascode at every corner.
+The slow corner in HL is the worst case. The load drops about 0.4 V at 1.5 V, so the follower
+outputs sit near 0.43 V. vb_lo sits at 1.11 V in HL, which keeps the quad sinks clear at the LO
+crossing and the on switch saturated at the LO peak. The lowest sink drain seen with the LO on
+and -20 dBm at the pins in HL is 0.273 V (quad sink, slow), and 0.244 V over every crossing
+(sf, 1.5 V, -40 C).
 
 Compression
 -----------
 
-The input 1 dB point in HL is -11.5 dBm at tt, -13.2 dBm at slow and -10.3 dBm at fast, against
-the -20 dBm limit. The cascodes take the tank's swing, so the highest drain-source voltage on the
-pair and cascodes up to the 1 dB step is 1.85 V at fast.
+The input 1 dB point in HL is -12.7 dBm at tt, -14.1 dBm at slow and -11.3 dBm at fast,
+against the -20 dBm limit, and -14.4 dBm at the worst crossing. The cascodes take the tank's
+swing. The highest drain-source voltage on the pair and cascodes up to the 1 dB step is
+1.89 V at fast and 1.87 V at ff, 1.95 V, 85 C with high resistors, against 1.95 V. These two
+are the tightest own margins of the design.
 
 Offset
 ------
 
 Each load is four parallel units of 2.85 um by 7.8 um, interleaved with end dummies, and every
-switch, sink and follower is its own instance with its own mismatch draw. The worst of 30
-samples at slow, -40 and 85 C, over both modes, is 5.85 mV against 30 mV.
+switch unit, sink and follower is its own instance with its own mismatch draw. The worst of 30
+samples at slow, -40 and 85 C, over both modes, is 6.30 mV against 30 mV on the extracted top.
+The 300-sample run on the schematic (``doc/offset.rst``) gives 2.8 mV sigma in HL and 8.5 mV
+worst.
 
 Mode settling
 -------------
 
 A mode step moves vb_gm, vb_lo and vb_sink. The pair gate sees 5 kohm into 4 pF, and the step
 legs run from their own mirror gate line so that the other bias lines stay put. The gain settles
-within 0.5 dB in 40 ns at tt and slow and 30 ns at fast, against 200 ns.
+within 0.5 dB in 30 ns at tt and fast and 40 ns at slow, against 200 ns. The mode deck records
+230 ns after the edge, and an edge that has not settled by the end of its record fails.
+
+Layout
+------
+
+- Metal is sized by the average current limits in the kit's technology LEF at 90 C
+  (2.8 mA/um on metal1 and metal2, 6.8 mA/um on metal3, 0.29 mA a via1 cut, 0.48 mA a via2
+  cut), at least twice as wide as the current needs. The tank routes carry 3.5 mA on 1.6 um of
+  metal2 with nine via2 cuts, and the vss rail of the top 13 mA on 5 um of metal1.
+- Extraction is capacitance only, so the IR drop of the rails is not simulated. The follower
+  current runs about 300 um along the vss rail to its pin, about 20 mV by hand.
+- The quad's ifc_p pin sits below its ifc_n pin, while the load and buffer have ifc_p above, so
+  the two IF routes of the top cross, and their capacitances differ by 0.7 fF.
