@@ -67,7 +67,7 @@ source is 6 dB lower than the pin level.
 
 ![Drawn core](doc/layout/oshmix.png)
 
-The core is 312.6 um by 215.3 um (67,307 um2). Each cell is a short Magic Tcl script in
+The core is 313.1 um by 215.3 um (67,415 um2). Each cell is a short Magic Tcl script in
 `layout/` that places the kit's device generators and joins them with straight metal, and
 `layout/oshmix.tcl` places the five cells on a fixed floorplan. gm_pair sits at the left with
 the quad to its right, joined by mirrored 13 um tank routes. The IF load and buffer sit right
