@@ -6,6 +6,10 @@ These notes hold the budgets of the drawn core. The device figures come from the
 whole ``signoff run signoff/oshmix.toml`` of 2026-12-24 that the README quotes, on the
 extracted layout of the top, unless a figure says it is from the schematic.
 
+Every RF level in these notes and in the decks is the power at the pins, the differential pin
+voltage referred to 100 ohm, as the specification defines input power. The pins see 95% of the
+source EMF, so the available power of the 100 ohm source is 6 dB below the pin level.
+
 Device operating points
 -----------------------
 
