@@ -20,6 +20,20 @@ proc side_rect {layer x0 offset0 x1 offset1} {
     rect $layer $x0 [at $offset0] $x1 [at $offset1]
 }
 
+# Diffusion straps of one device: odd regions drop a via onto the output bus at 1.6 to
+# 2.2, even regions run a metal1 strap between the two given offsets.
+proc straps {first pitch count even_bottom even_top} {
+    for {set region 0} {$region <= $count} {incr region} {
+        set x [expr {$first + $region * $pitch}]
+        if {$region % 2} {
+            side_rect m1 [expr {$x - 0.13}] 1.4 [expr {$x + 0.13}] 3.4
+            side_rect via1 [expr {$x - 0.13}] 1.6 [expr {$x + 0.13}] 2.2
+        } else {
+            side_rect m1 [expr {$x - 0.115}] $even_bottom [expr {$x + 0.115}] $even_top
+        }
+    }
+}
+
 # Start from an empty cell, because loading the last run's cell would also load its devices.
 file delete -force if_buffer.mag
 load if_buffer -silent
@@ -97,26 +111,11 @@ foreach side {p n} sign {1 -1} {
 
     # FOLLOWER STRAPS
     # even regions to vdd, odd regions to the output bus
-    for {set region 0} {$region <= $follower_nf} {incr region} {
-        set x [expr {$follower_first + $region * $follower_pitch}]
-        if {$region % 2} {
-            side_rect m1 [expr {$x - 0.13}] 1.4 [expr {$x + 0.13}] 3.4
-            side_rect via1 [expr {$x - 0.13}] 1.6 [expr {$x + 0.13}] 2.2
-        } else {
-            side_rect m1 [expr {$x - 0.115}] 13.0 [expr {$x + 0.115}] 14.4
-        }
-    }
+    straps $follower_first $follower_pitch $follower_nf 13.0 14.4
 
     # SINK STRAPS
     # even regions to vss, odd regions to the output bus
-    for {set region 0} {$region <= $sink_nf} {incr region} {
-        set x [expr {$sink_first + $region * $sink_pitch}]
-        if {$region % 2} {
-            side_rect m1 [expr {$x - 0.13}] 1.4 [expr {$x + 0.13}] 3.4
-            side_rect via1 [expr {$x - 0.13}] 1.6 [expr {$x + 0.13}] 2.2
-        } else {
-            side_rect m1 [expr {$x - 0.115}] 0.8 [expr {$x + 0.115}] 3.4
-        }
+    straps $sink_first $sink_pitch $sink_nf 0.8 3.4
     }
 
     # OUTPUT BUS
