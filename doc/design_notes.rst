@@ -163,3 +163,5 @@ Layout
   current runs about 300 um along the vss rail to its pin, about 20 mV by hand.
 - The quad's ifc_p pin sits below its ifc_n pin, while the load and buffer have ifc_p above, so
   the two IF routes of the top cross, and their capacitances differ by 0.7 fF.
+- The quad's LO routes sit about 0.26 um off mirror, and its gate runs are symmetric about the
+  array's centre but not p/n mirror images, which the 2 by 4 common centroid forces.
