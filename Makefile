@@ -20,11 +20,13 @@ sim: setup layout
 	@for bench in $(BENCHES); do signoff sim signoff/oshmix.toml $$bench --corner tt || exit 1; done
 
 # LAYOUT
-# Each script runs in build/layout, where it saves its .mag and writes its GDS.
+# Each script runs in build/layout, where it saves its .mag and writes its GDS. Magic exits 0
+# after a Tcl error, so the old GDS is removed first and a missing one fails.
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 
 build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/$*.log; echo "$@ was not written" >&2; exit 1; }
 

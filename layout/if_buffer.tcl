@@ -116,7 +116,6 @@ foreach side {p n} sign {1 -1} {
     # SINK STRAPS
     # even regions to vss, odd regions to the output bus
     straps $sink_first $sink_pitch $sink_nf 0.8 3.4
-    }
 
     # OUTPUT BUS
     # 0.8 um of metal2 for 1.2 mA
