@@ -216,8 +216,11 @@ Stale top GDS after a script error
 - Symptom: make reported success while the top script had stopped on an error.
 - Cause: Magic exits with 0 after a Tcl error, so the old ``oshmix.gds`` stayed and the
   Makefile's size test passed.
-- Fix: the script deletes its own GDS before it draws.
-- Run: ``make layout``.
+- Fix: the script deletes its own GDS before it draws. The same slip came back once when a
+  stray brace stopped the if_buffer script and a clean clone's CI failed on the missing GDS,
+  while the working tree had kept its old one. The Makefile now removes every cell's GDS
+  before its script runs.
+- Run: ``make layout``, and ``.ci/run`` on a clean clone.
 
 Top LVS against a changed leaf
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
