@@ -169,4 +169,4 @@ last whole `signoff run signoff/oshmix.toml` while eight runs shared the eight c
 That whole run, with its planted fault, took 12 minutes 50 seconds on 8 cores (78 CPU
 minutes). The schematic runs of first light took about a fifth of these times. `.ci/run` on a
 clean clone, with the layout built from source, every configuration and both planted faults,
-took 16.6 minutes on 8 cores (86 CPU minutes).
+took 17.7 minutes on 8 cores (88 CPU minutes).
