@@ -29,10 +29,10 @@ XMcas_rep vb_gm vb_cas rep_drain 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf=4 
 XCd_gm vb_gm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * CASCODE BIAS
-* 4 um cascode copy at 50 uA on its foot resistor, as in the bias block
+* 4 um cascode copy at 50 uA on a diode of eight pair fingers, as in the bias block
 Icas vdd vb_cas 50u
 XMcas_gen vb_cas vb_cas cas_foot 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRcas cas_foot 0 0 sky130_fd_pr__res_high_po w=1.41 l=33.6
+XMcas_foot cas_foot cas_foot 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XCd_cas vb_cas 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * QUAD INPUT
@@ -60,7 +60,8 @@ XRload_n3 vdd ifc_n vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
 XRload_n4 vdd ifc_n vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
 
 * QUAD BIAS
-* switch replica at the switches' density on about 3.3 kohm, sink replica at 25 uA
+* A switch replica at the switches' density on about 3.3 kohm stands in for the bias block's
+* vb_lo, and a sink replica runs at 25 uA.
 Ilo vdd vb_lo 75u
 XMlo_rep vb_lo vb_lo lo_foot 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRlo lo_foot 0 0 sky130_fd_pr__res_high_po w=0.69 l=5.3

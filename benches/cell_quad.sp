@@ -18,8 +18,8 @@ Lcoil_p vdd coil_p 6n
 Rcoil_p coil_p tank_p 15
 Lcoil_n vdd coil_n 6n
 Rcoil_n coil_n tank_n 15
-XCtank_p tank_p 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCtank_n tank_n 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCtank_p tank_p 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCtank_n tank_n 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 Ipair_p tank_p 0 dc {i_pair} sin({i_pair} {i_rf} {f_rf})
 Ipair_n tank_n 0 dc {i_pair} sin({i_pair} {-i_rf} {f_rf})
 
@@ -30,8 +30,8 @@ Rlo_p lo_src_p lo_p 50
 Rlo_n lo_src_n lo_n 50
 
 * BIAS
-* Replicas as in the bias block: a sink finger at 50 uA for 1.2 mA a sink, and a switch
-* finger at 30 uA/um on a res_high_po foot of about 0.25 V for vb_lo.
+* A sink finger at 50 uA for 1.2 mA a sink, as in the bias block. A switch finger at
+* 30 uA/um on a res_high_po foot of about 0.25 V stands in for the bias block's vb_lo.
 Isink_ref vdd vb_sink 50u
 XMsink_ref vb_sink vb_sink 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Ilo_ref vdd vb_lo 150u

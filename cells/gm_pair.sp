@@ -46,7 +46,8 @@ XMcas_n5 tank_n vb_cas drain_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=5 
 XMcas_n6 tank_n vb_cas drain_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 
 * TANK TUNING
-* tunes 6 nH to 2.4 GHz with the cascode drain and the quad's coupling path (tuning sweep)
+* Tunes 6 nH to 2.4 GHz with the cascode drain and the quad's coupling path. The size is set
+* on the extracted top, whose wiring adds about 170 fF a tank node (make tuning).
 XCtank_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCtank_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 

@@ -66,15 +66,19 @@ Bias
 
 - vb_cas comes from a 4 um cascode copy standing on a diode of eight pair fingers at
   0.8 uA/um. The pair drain then sits about 0.1 V under vb_gm, between 0.48 and 0.67 V over the
-  corners, and follows the pair's threshold. This keeps the cascode under 1.95 V at 1.95 V and
+  sign-off corners and crossings (operating points of the extracted cells), and follows the
+  pair's threshold. This keeps the cascode under 1.95 V at 1.95 V and
   cold, where a resistor foot held the drain at 0.42 V and the cascode reached 2.07 V.
 - vb_lo comes from a Vgs multiplier on a 5 um switch replica: its gate sits on a tap of seven
   equal res_high_po units, two above and five below, so vb_lo is 1.4 times the replica's Vgs
   in both modes. The quad sink margin then follows the switch threshold and not the sheet
-  resistance. vb_lo reads 0.95 V (LP) and 1.03 V (HL) at tt.
+  resistance. vb_lo reads 0.95 V (LP) and 1.03 V (HL) at tt. The multiplier is one transistor
+  in a shunt loop fed from the mirror, not an amplifier, and has one operating point. A hand
+  estimate puts its phase margin near 80 degrees, and the mode bench sees no ringing, so no
+  stability row is kept for it.
 - The sink replicas' cascodes share vb_cas, whose wider range now holds the quad sink replica's
-  drain at 0.27 to 0.51 V against the real sinks' 0.25 to 0.30 V. The quad sinks run about 6%
-  low in HL at ss and cold. A separate gate for those cascodes would restore the current; it
+  drain at 0.27 to 0.51 V against the real sinks' 0.25 to 0.30 V (same operating points). At ss,
+  1.95 V, -40 C in HL vb_sink fell by 4.5 mV, which we estimate as about 6% less sink current. A separate gate for those cascodes would restore the current; it
   is not built, because P1dB keeps more than 5 dB of margin.
 
 Gain

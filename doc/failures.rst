@@ -230,3 +230,15 @@ Top LVS against a changed leaf
   leaf GDS files.
 - Fix: the top's GDS depends on every leaf GDS in the Makefile, so ``make layout`` rebuilds it.
 - Run: ``signoff run signoff/oshmix_top.toml``.
+
+Crossing rows with no corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: a clean-clone CI run stopped with "the configuration has no corner" on
+  ``signoff/oshmix_crossings.toml``.
+- Cause: when the configuration moved to the drawn top, the text between its cell list and
+  its benches was replaced, and the crossing corners sat in that span. ``signoff validate``
+  accepts a configuration without corners, so the slip showed only in the run.
+- Fix: the three crossing corners were put back, and the configuration was run whole before
+  the next CI run.
+- Run: ``.ci/run`` on a clean clone.
