@@ -11,6 +11,8 @@
 .param f_rf = 2.4e9
 .param f_if = 100e6
 .param f_lo = {f_rf - f_if}
+.param rf_tone2 = 0
+.param f_rf2 = 2.41e9
 
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
@@ -26,8 +28,9 @@ Lcoil_n coil_n coil_nr 6n
 Rcoil_n coil_nr tank_n 15
 
 * RF SOURCE
-Brf_p rf_src_p 0 v = v(rf_env)/2*sin(2*pi*f_rf*time)
-Brf_n rf_src_n 0 v = -v(rf_env)/2*sin(2*pi*f_rf*time)
+* A two-tone deck sets rf_tone2 = 1 by alterparam, which adds a second tone of the same EMF at f_rf2.
+Brf_p rf_src_p 0 v = v(rf_env)/2*(sin(2*pi*f_rf*time) + rf_tone2*sin(2*pi*f_rf2*time))
+Brf_n rf_src_n 0 v = -v(rf_env)/2*(sin(2*pi*f_rf*time) + rf_tone2*sin(2*pi*f_rf2*time))
 Rrf_p rf_src_p rf_p 50
 Rrf_n rf_src_n rf_n 50
 

@@ -8,7 +8,7 @@ import pytest
 from synthetic import NS, mixer_record, uneven_time
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["conversion", "compression", "offset", "mode", "power", "headroom"]
+BENCHES = ["conversion", "compression", "offset", "mode", "power", "headroom", "gain_power", "block_currents"]
 
 
 def run(bench, folder, *options, environment=None):

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from figure_table import RecordError
+from plot_lo_power import netlist_source
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import bench, mode  # noqa: E402
+from measure.bench import NS  # noqa: E402
+from measure.waveform import EDGE_TOLERANCE, MeasureError  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff" / "oshmix.sim.mode" / "spec"
+OUTPUT = ROOT / "doc" / "datasheet" / "mode.png"
+COMMAND = "signoff sim signoff/oshmix.toml mode --corner tt"
+CORNER = "tt"
+
+# The post options of the mode bench in signoff/oshmix.toml
+EDGE_NS = 50.0
+WINDOW_NS = 10.0
+REFERENCE_NS = 40.0
+
+# Each edge takes its final gain from the other record's window before its own edge.
+EDGES = {
+    "up": {"record": "mode_up.txt", "reference": "mode_down.txt", "label": "LP to HL", "legend": "lower right"},
+    "down": {"record": "mode_down.txt", "reference": "mode_up.txt", "label": "HL to LP", "legend": "upper right"},
+}
+
+
+# READING
+
+def windows_before(wave, edge, window):
+    """Gains of the whole windows between the start of the record and the edge."""
+    count = int((edge - wave.time[0] + EDGE_TOLERANCE) // window)
+    return [bench.gain_db(wave, edge - (j + 1) * window, edge - j * window) for j in reversed(range(count))]
+
+
+def collect(runs, corner=CORNER, edge_ns=EDGE_NS, window_ns=WINDOW_NS, reference_ns=REFERENCE_NS):
+    """Window gains against time from the edge, final gain and settling time of each edge."""
+    folder = runs / "mode" / corner
+    if not folder.is_dir():
+        raise RecordError(f"{folder}: no mode run found")
+    edge, window, reference = edge_ns * NS, window_ns * NS, reference_ns * NS
+    try:
+        waves = {name: bench.load(folder, name, ["vrf", "vif"]) for name in ("mode_up.txt", "mode_down.txt")}
+        edges = {}
+        for name, edge_record in EDGES.items():
+            wave = waves[edge_record["record"]]
+            final = bench.gain_db(waves[edge_record["reference"]], reference, reference + window)
+            before = windows_before(wave, edge, window)
+            after = mode.window_gains(wave, edge, window)
+            settle = mode.settle_ns(wave, after, final, edge, window, name)
+            edges[name] = {
+                "starts_ns": window_ns * np.arange(-len(before), len(after)),
+                "gains": np.array(before + after),
+                "final_db": final,
+                "settle_ns": settle,
+            }
+    except MeasureError as error:
+        raise RecordError(f"{folder}: {error}")
+    return edges
+
+
+# PLOT
+
+def plot(edges, source, output, window_ns=WINDOW_NS):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, panels = plt.subplots(2, 1, sharex=True, sharey=True, figsize=(8, 5), dpi=100)
+    for axes, (name, edge) in zip(panels, edges.items()):
+        starts = edge["starts_ns"]
+        final = edge["final_db"]
+        steps = np.append(starts, starts[-1] + window_ns)
+        axes.stairs(edge["gains"], steps, baseline=None, color="tab:blue", linewidth=1.5,
+                    label=f"{EDGES[name]['label']}, gain in each {window_ns:g} ns window")
+        axes.axhspan(final - mode.SETTLED_DB, final + mode.SETTLED_DB, color="tab:green", alpha=0.15,
+                     label=f"final {final:.2f} dB, {mode.SETTLED_DB:g} dB either side")
+        axes.axvline(0, color="black", linestyle="--", linewidth=0.8, label="mode-pin change")
+        axes.axvline(edge["settle_ns"], color="tab:red", linestyle=":", linewidth=1.2,
+                     label=f"settled after {edge['settle_ns']:g} ns")
+        axes.set_ylabel("gain (dB)")
+        axes.grid(True, linewidth=0.4)
+        axes.legend(fontsize=8, loc=EDGES[name]["legend"])
+    panels[-1].set_xlabel("time after the mode-pin change (ns)")
+    worse = max(edge["settle_ns"] for edge in edges.values())
+    panels[0].set_title(f"Gain after a mode-pin change, RF -30 dBm at the pins, {CORNER}, 1.8 V, 27 C, "
+                        f"{source}, settles in {worse:g} ns", fontsize=10)
+    figure.text(0.01, 0.01, COMMAND, fontsize=7, color="gray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="windowed conversion gain after each mode-pin change")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="the run's spec folder")
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    options = parser.parse_args(argv)
+    try:
+        edges = collect(options.runs)
+        source = netlist_source(options.runs)
+    except RecordError as error:
+        print(f"plot_mode: error: {error}", file=sys.stderr)
+        return 1
+    print("edge      final gain (dB)  settled after (ns)")
+    for name, edge in edges.items():
+        print(f"{EDGES[name]['label']:8}  {edge['final_db']:15.2f}  {edge['settle_ns']:18g}")
+    print(f"worse edge {max(edge['settle_ns'] for edge in edges.values()):g} ns, from the {source}")
+    plot(edges, source, options.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

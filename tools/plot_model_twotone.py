@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import bench, twotone  # noqa: E402
+from measure.bench import NS  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
+from model import bench as model_bench  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "oshmix.sim.model" / "spec" / "model" / "tt"
+WORK = ROOT / "build" / "model_twotone"
+DECK = ROOT / "benches" / "twotone_sweep.sp"
+OUTPUT = ROOT / "doc" / "datasheet" / "model_twotone.png"
+LEVELS = (-40, -35, -30, -25, -20, -15, -10, -5, 0)
+REFERENCE = LEVELS.index(-30)
+COMMAND = "python3 tools/plot_model_twotone.py, from the fit of signoff sim signoff/oshmix.toml model --corner tt"
+
+
+def run_model(run, work):
+    card = run / "oshmix_fit.lib"
+    if not card.is_file():
+        raise MeasureError(f"{card}: no fitted model, run the model bench first")
+    work.mkdir(parents=True, exist_ok=True)
+    osdi = model_bench.compile_model(work)
+    supply = work / "supply.sp"
+    supply.write_text(".param vdd=1.8\n.temp 27\n")
+    includes = [supply, model_bench.model_netlist(work, card.read_text())]
+    model_bench.simulate(DECK, includes, work, osdi)
+
+    rows = []
+    for level in LEVELS:
+        record = bench.load(work, f"twotone_{level}.txt", ["vrf", "vif"])
+        stop = record.time[-1]
+        tones = twotone.intercept(record, stop - 100 * NS, stop)
+        fundamental = tones["tone_dbm"] + tones["gain_db"]
+        rows.append({**tones, "fundamental_dbm": fundamental, "im3_dbm": fundamental - tones["im3_dbc"]})
+    return rows
+
+
+def plot(rows, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    tone = np.array([row["tone_dbm"] for row in rows])
+    fundamental = np.array([row["fundamental_dbm"] for row in rows])
+    im3 = np.array([row["im3_dbm"] for row in rows])
+
+    # EXTRAPOLATION
+    # Slope-1 and slope-3 lines through the -30 dBm level. The lowest level's third-order
+    # product is near the simulator's noise floor.
+    iip3 = rows[REFERENCE]["iip3_dbm"]
+    start = tone[0]
+    line = np.linspace(start, iip3 + 5, 50)
+    output_ip3 = fundamental[REFERENCE] + (iip3 - tone[REFERENCE])
+
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    axes.plot(tone, fundamental, "o-", label="IF fundamental")
+    axes.plot(tone, im3, "s-", label="IF third-order product")
+    axes.plot(line, fundamental[REFERENCE] + (line - tone[REFERENCE]), "--", color="grey", linewidth=1)
+    axes.plot(line, im3[REFERENCE] + 3 * (line - tone[REFERENCE]), ":", color="grey", linewidth=1)
+    axes.plot([iip3], [output_ip3], "kx", markersize=10)
+    axes.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, output_ip3), textcoords="offset points", xytext=(-90, 8))
+    axes.set_xlabel("power of each tone at the pins, referred to 100 ohm (dBm)")
+    axes.set_ylabel("IF output, referred to 100 ohm (dBm)")
+    axes.set_title("Model two-tone, HL, tt, 1.8 V, 27 C, tones at 2400 and 2410 MHz, LO 2300 MHz", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower right")
+    figure.text(0.01, 0.01, COMMAND, fontsize=7, color="gray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model two-tone levels and the IIP3 plot")
+    parser.add_argument("--run", type=Path, default=RUN, help="model bench run folder at tt")
+    parser.add_argument("--work", type=Path, default=WORK)
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    options = parser.parse_args(argv)
+    try:
+        rows = run_model(options.run, options.work)
+    except MeasureError as error:
+        print(f"plot_model_twotone: error: {error}", file=sys.stderr)
+        return 1
+    print("| tone (dBm) | fundamental (dBm) | IM3 (dBm) | IIP3 (dBm) |")
+    print("|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['tone_dbm']:.1f} | {row['fundamental_dbm']:.1f} | {row['im3_dbm']:.1f} | {row['iip3_dbm']:.2f} |")
+    plot(rows, options.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
