@@ -3,9 +3,9 @@
 
 * RF LEVELS
 * A deck names its RF level as the power at the pins, the differential pin voltage referred to
-* 100 ohm, as the figures are measured. The pins are nearly open (they see 95% of the EMF at
+* 100 ohm, as the figures are measured. The pins are nearly open (they see 94% of the EMF at
 * 2.4 GHz), so rf_emf(dbm) is the EMF that gives that pin voltage into an open circuit. The
-* available power of the 100 ohm source is 6 dB below the pin level.
+* available power of the 100 ohm source is 5.5 dB below the pin level.
 .func rf_emf(dbm) {sqrt(2*100*1e-3*pow(10, dbm/10))}
 .param lo_emf = 0.894
 .param f_rf = 2.4e9

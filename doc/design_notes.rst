@@ -7,8 +7,8 @@ whole ``signoff run signoff/oshmix.toml`` of 2026-12-24 that the README quotes, 
 extracted layout of the top, unless a figure says it is from the schematic.
 
 Every RF level in these notes and in the decks is the power at the pins, the differential pin
-voltage referred to 100 ohm, as the specification defines input power. The pins see 95% of the
-source EMF, so the available power of the 100 ohm source is 6 dB below the pin level.
+voltage referred to 100 ohm, as the specification defines input power. The pins see 94% of the
+source EMF, so the available power of the 100 ohm source is 5.5 dB below the pin level.
 
 Device operating points
 -----------------------

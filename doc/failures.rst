@@ -242,3 +242,34 @@ Crossing rows with no corners
 - Fix: the three crossing corners were put back, and the configuration was run whole before
   the next CI run.
 - Run: ``.ci/run`` on a clean clone.
+
+Model and fault failures
+------------------------
+
+A bias slip too weak to fail the model's floor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: a planted slip that swapped the finger counts of the vb_gm base leg and its HL step
+  in the bias block (24 and 4) left the LP gain at 8.90 dB at tt, well above the model's 4 dB
+  floor, so the fault was not caught.
+- Cause: the gain follows the pair current weakly. A sixth of the LP pair current cost only
+  3.6 dB, which points to the pair's gm/ID rising as its current falls. We did not split the
+  loss further.
+- Fix: the planted slip is now the tank MIM drawn at the input coupling unit's 25.7 um side,
+  which detunes the tank and brings the LP gain to 3.05 dB at tt and 1.54 dB at fast.
+- Run: ``signoff sim signoff/oshmix.toml model --corner tt`` and ``conversion --corner tt`` on a
+  patched copy with its layout rebuilt.
+
+Model fit on a core that compresses late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: on the detuned-tank copy the model bench stopped with "gain fell less than 2 dB over
+  the sweep, so a3 is not bounded" at tt and fast, so the row read no value and the fault was
+  no catch.
+- Cause: the sweep ended at -6 dBm. With its gain 9 dB down the copy compressed by only 1.6 dB
+  (LP) and 0.9 dB (HL) there.
+- Fix: the sweep runs three more 3 dB steps, up to +3 dBm. The fit still keeps only the points
+  within 2 dB of the small-signal gain, and the nominal core's figures did not move (gain error
+  0.159 and 0.110 dB at tt before and after).
+- Run: ``signoff sim signoff/oshmix.toml model --corner tt`` and ``--corner fast`` on the
+  patched copy, and ``--corner tt`` on the nominal core.

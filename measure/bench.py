@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure.waveform import MeasureError, read
+from measure.waveform import EDGE_TOLERANCE, MeasureError, read
 
 RF_HZ = 2.4e9
 IF_HZ = 100e6
@@ -89,6 +89,22 @@ def run(module, add_options, figures, argv=None):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def power_steps(wave, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0):
+    """Pin input power (dBm) and conversion gain (dB) over the window at the end of each step."""
+    start, step, window = start_ns * NS, step_ns * NS, window_ns * NS
+    if not 0 < window <= step:
+        raise MeasureError(f"window of {window_ns:g} ns does not fit a step of {step_ns:g} ns")
+    if steps is None:
+        steps = int((wave.time[-1] - start + EDGE_TOLERANCE) // step)
+    if steps < 3:
+        raise MeasureError(f"{wave.path.name}: {steps} power steps, at least three are needed")
+
+    ends = [start + (k + 1) * step for k in range(steps)]
+    powers = [input_power_dbm(wave, end - window, end) for end in ends]
+    gains = [gain_db(wave, end - window, end) for end in ends]
+    return powers, gains
 
 
 def warn(module, message):

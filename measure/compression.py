@@ -2,7 +2,7 @@ import sys
 
 from measure import bench
 from measure.bench import NS
-from measure.waveform import EDGE_TOLERANCE, MeasureError
+from measure.waveform import MeasureError
 
 VDS_COLUMNS = ["vds_pair_p", "vds_pair_n", "vds_cas_p", "vds_cas_n"]
 
@@ -18,18 +18,10 @@ def options(parser):
 
 def figures(folder, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0):
     wave = bench.load(folder, "compression.txt", ["vrf", "vif", *VDS_COLUMNS])
-    start, step, window = start_ns * NS, step_ns * NS, window_ns * NS
-    if not 0 < window <= step:
-        raise MeasureError(f"window of {window_ns:g} ns does not fit a step of {step_ns:g} ns")
-    if steps is None:
-        steps = int((wave.time[-1] - start + EDGE_TOLERANCE) // step)
-    if steps < 3:
-        raise MeasureError(f"{steps} power steps, at least three are needed")
 
     # GAIN AND INPUT POWER PER STEP
-    ends = [start + (k + 1) * step for k in range(steps)]
-    gains = [bench.gain_db(wave, end - window, end) for end in ends]
-    powers = [bench.input_power_dbm(wave, end - window, end) for end in ends]
+    powers, gains = bench.power_steps(wave, start_ns, step_ns, steps, window_ns)
+    steps = len(gains)
 
     # 1 DB POINT
     small_signal = (gains[0] + gains[1]) / 2.0
@@ -48,7 +40,7 @@ def figures(folder, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0):
     fraction = (target - gains[below - 1]) / (gains[below] - gains[below - 1])
     p1db = powers[below - 1] + fraction * (powers[below] - powers[below - 1])
 
-    vds_peak = bench.highest_of([wave], VDS_COLUMNS, 0.0, ends[below])
+    vds_peak = bench.highest_of([wave], VDS_COLUMNS, 0.0, (start_ns + (below + 1) * step_ns) * NS)
 
     return {
         "p1db_hl_dbm": p1db,

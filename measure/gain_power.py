@@ -1,8 +1,7 @@
 import sys
 
 from measure import bench
-from measure.bench import NS
-from measure.waveform import EDGE_TOLERANCE, MeasureError
+from measure.waveform import MeasureError
 
 MODULE = "measure.gain_power"
 MODES = ("lp", "hl")
@@ -22,19 +21,7 @@ def load(folder, mode):
 
 
 def sweep(wave, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0):
-    """Pin input power (dBm) and conversion gain (dB) over the window at the end of each step."""
-    start, step, window = start_ns * NS, step_ns * NS, window_ns * NS
-    if not 0 < window <= step:
-        raise MeasureError(f"window of {window_ns:g} ns does not fit a step of {step_ns:g} ns")
-    if steps is None:
-        steps = int((wave.time[-1] - start + EDGE_TOLERANCE) // step)
-    if steps < 3:
-        raise MeasureError(f"{wave.path.name}: {steps} power steps, at least three are needed")
-
-    ends = [start + (k + 1) * step for k in range(steps)]
-    powers = [bench.input_power_dbm(wave, end - window, end) for end in ends]
-    gains = [bench.gain_db(wave, end - window, end) for end in ends]
-    return powers, gains
+    return bench.power_steps(wave, start_ns, step_ns, steps, window_ns)
 
 
 def one_db_point(powers, gains, label):

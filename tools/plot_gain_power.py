@@ -6,6 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from datasheet_plot import finish, netlist_source  # noqa: E402
+from figure_table import RecordError  # noqa: E402
 from measure import bench, gain_power  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -37,19 +39,6 @@ def collect(runs, corners=CORNERS):
     return curves
 
 
-def netlist_source(runs, corners=CORNERS):
-    """What every run simulated, read from the header signoff writes into its cells.spice."""
-    sources = set()
-    for corner in corners:
-        cells = run_folder(runs, corner) / "cells.spice"
-        if not cells.is_file():
-            raise MeasureError(f"{cells}: missing")
-        sources.add("extracted layout" if "extracted by Magic" in cells.read_text()[:2000] else "schematic")
-    if len(sources) != 1:
-        raise MeasureError(f"{runs}: runs mix schematic and layout")
-    return sources.pop()
-
-
 # PLOT
 
 def plot(curves, source, output):
@@ -70,11 +59,7 @@ def plot(curves, source, output):
     axes.set_ylabel("conversion gain (dB)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, ncol=2)
-    figure.text(0.01, 0.01, COMMAND, fontsize=7, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
-    plt.close(figure)
+    finish(figure, COMMAND, output)
 
 
 def main(argv=None):
@@ -84,8 +69,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         curves = collect(options.runs)
-        source = netlist_source(options.runs)
-    except MeasureError as error:
+        source = netlist_source(options.runs, "*/spec/gain_power/*/cells.spice")
+    except (MeasureError, RecordError) as error:
         print(f"plot_gain_power: error: {error}", file=sys.stderr)
         return 1
     for (corner, mode), curve in curves.items():

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from datasheet_plot import finish, netlist_source
 from figure_table import RecordError, read_post
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,16 +49,6 @@ def collect(runs, corner="tt"):
     return {mode: np.array([gains[mode][dbm] for dbm in LEVELS]) for mode in MODES}
 
 
-def netlist_source(runs):
-    """What every run simulated, read from the header signoff writes into its cells.spice."""
-    sources = set()
-    for cells in sorted(runs.glob("*/*/cells.spice")):
-        sources.add("extracted layout" if "extracted by Magic" in cells.read_text()[:2000] else "schematic")
-    if len(sources) != 1:
-        raise RecordError(f"{runs}: " + ("no cells.spice in the runs" if not sources else "runs mix schematic and layout"))
-    return sources.pop()
-
-
 # FIGURES
 
 def drop_point(levels, gains, drop_db=DROP_DB):
@@ -96,10 +87,7 @@ def plot(gains, source, output):
     axes.set_title(f"Gain against LO power, RF -30 dBm at the pins, tt, 1.8 V, 27 C, {source}", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend()
-    figure.text(0.01, 0.01, COMMAND, fontsize=7, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
+    finish(figure, COMMAND, output)
 
 
 def main(argv=None):

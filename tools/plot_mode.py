@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from datasheet_plot import finish, netlist_source
 from figure_table import RecordError
-from plot_lo_power import netlist_source
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -91,10 +91,7 @@ def plot(edges, source, output, window_ns=WINDOW_NS):
     worse = max(edge["settle_ns"] for edge in edges.values())
     panels[0].set_title(f"Gain after a mode-pin change, RF -30 dBm at the pins, {CORNER}, 1.8 V, 27 C, "
                         f"{source}, settles in {worse:g} ns", fontsize=10)
-    figure.text(0.01, 0.01, COMMAND, fontsize=7, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
+    finish(figure, COMMAND, output)
 
 
 def main(argv=None):

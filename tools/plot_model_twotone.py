@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from datasheet_plot import finish  # noqa: E402
 from measure import bench, twotone  # noqa: E402
 from measure.bench import NS  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
@@ -71,10 +72,7 @@ def plot(rows, output):
     axes.set_title("Model two-tone, HL, tt, 1.8 V, 27 C, tones at 2400 and 2410 MHz, LO 2300 MHz", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower right")
-    figure.text(0.01, 0.01, COMMAND, fontsize=7, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
+    finish(figure, COMMAND, output)
 
 
 def main(argv=None):

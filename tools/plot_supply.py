@@ -4,8 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from datasheet_plot import finish, netlist_source
 from figure_table import RecordError
-from plot_lo_power import netlist_source
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -61,10 +61,7 @@ def plot(gains, source, output):
     axes.set_title(f"Gain against supply, RF -30 dBm at the pins, LO 0 dBm, tt, 27 C, {source}", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend()
-    figure.text(0.01, 0.01, COMMAND, fontsize=7, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
+    finish(figure, COMMAND, output)
 
 
 def main(argv=None):

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from datasheet_plot import finish, netlist_source
 from figure_table import RecordError
-from plot_lo_power import netlist_source
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -65,10 +65,7 @@ def plot(curves, source, output):
                    f"{CORNER}, 1.8 V, 27 C, {source}", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=9, loc="lower center")
-    figure.text(0.01, 0.01, COMMAND, fontsize=7, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
+    finish(figure, COMMAND, output)
 
 
 def main(argv=None):

@@ -26,8 +26,8 @@ The extracted figures below come from one whole `signoff run signoff/oshmix.toml
 committed tree (2026-12-24). signoff extracts the drawn top from its layout (capacitance only)
 and simulates that netlist at every corner. The schematic figures beside them are from the
 first whole run on the schematic netlists, before the layout, the tank retune and the bias
-repairs, and are kept for comparison. The Verilog-A model is not built yet, so the model rows
-are not measured. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high resistor and
+repairs, and are kept for comparison. The model rows compare the fitted Verilog-A model with
+the extracted transistors of the same run. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high resistor and
 MIM) and fast (ff, 1.95 V, 85 C, low resistor and MIM).
 
 | Row | Limit | tt | slow | fast | Source | Schematic, first light (tt / slow / fast) |
@@ -43,15 +43,19 @@ MIM) and fast (ff, 1.95 V, 85 C, low resistor and MIM).
 | Lowest sink drain voltage, LO on, -20 dBm at the pins in HL | at least 0.15 V | 0.276 V | 0.273 V | 0.279 V | extracted | 0.226 / 0.206 / 0.231 V at -14 dBm |
 | Lowest quad sink drain, offset samples | at least 0.15 V | | 0.341 V | | extracted | 0.357 V |
 | Peak drain-source voltage of pair and cascodes up to P1dB | at most 1.95 V | 1.65 V | 1.25 V | 1.89 V | extracted | 1.65 / 1.40 / 1.85 V |
-| Model gain against transistors, LP and HL | at most 1 dB | | | | not built | |
-| IIP3, HL, from the model (stretch) | at least -8 dBm | | | | not built | |
+| Model gain against transistors, LP | at most 1 dB | 0.159 dB | 0.089 dB | 0.090 dB | model and extracted | |
+| Model gain against transistors, HL | at most 1 dB | 0.110 dB | 0.182 dB | 0.209 dB | model and extracted | |
+| Model gain, LP | at least 4 dB | 12.58 dB | 14.33 dB | 10.01 dB | model | |
+| IIP3, HL, from the model (stretch, tt only) | at least -8 dBm | -2.86 dBm | -5.00 dBm | -2.20 dBm | model | |
 
 The power limit applies at tt only. The fast-corner HL power is listed for reference. Before
 the RF levels were named at the pins, the headroom bench ran 6 dB hotter than its name, so its
 first-light figures are at -14 dBm at the pins.
 
-The corner crossings (`doc/crossings.rst`), the tank tuning (`doc/tuning.rst`) and the
-300-sample offset run (`doc/offset.rst`) are recorded in `doc/`. Three crossings are kept as
+The datasheet (`doc/datasheet.rst`) gives the ports, modes, application circuit and every row
+with its plots. The corner crossings (`doc/crossings.rst`), the tank tuning (`doc/tuning.rst`),
+the two-tone intercept (`doc/twotone.rst`) and the 300-sample offset run (`doc/offset.rst`) are
+recorded in `doc/`. Three crossings are kept as
 rows of `signoff/oshmix_crossings.toml`, which CI runs. What is still open stands in
 `signoff/pending`, which CI prints.
 
@@ -59,9 +63,9 @@ rows of `signoff/oshmix_crossings.toml`, which CI runs. What is still open stand
 
 A deck names its RF level as the power at the pins: the differential pin voltage referred to
 100 ohm, as the specification defines input power and as every figure is measured. The pins
-are nearly open at 2.4 GHz (they see 95% of the source EMF), so the fixture's `rf_emf(dbm)` is
+are nearly open at 2.4 GHz (they see 94% of the source EMF), so the fixture's `rf_emf(dbm)` is
 the EMF that gives that pin voltage into an open circuit. The available power of the 100 ohm
-source is 6 dB lower than the pin level.
+source is 5.5 dB lower than the pin level.
 
 ## Layout
 
@@ -104,6 +108,16 @@ Longer runs stay outside CI, and each prints its figures:
 | `make tuning` | gain against RF frequency, 2.0 to 2.8 GHz, both modes, extracted top at tt | `doc/tuning.rst` |
 | `make crossings` | conversion, headroom, power and compression at nine crossings, schematic and extracted | `doc/crossings.rst` |
 | `make offset300` | the offset bench with 300 samples at slow, -40 and 85 C, schematic | `doc/offset.rst` |
+| `make twotone` | two-tone of the extracted top at tt in HL, two levels, beside the model's IIP3 | `doc/twotone.rst` |
+| `make gain-power` | gain against input power, both modes, three corners, extracted | `doc/datasheet.rst` |
+| `make lo-power` | gain against LO power, -10 to +3 dBm, extracted at tt | `doc/datasheet.rst` |
+| `make supply` | gain against supply, 1.3 to 1.95 V, extracted at tt | `doc/datasheet.rst` |
+| `make block-currents` | supply current of each block, both modes, schematic at tt | `doc/datasheet.rst` |
+| `make mode-windows` | gain windows after each mode change, extracted at tt | `doc/datasheet.rst` |
+| `make model-twotone` | the model bench at tt, then the fitted model's two-tone from -40 to 0 dBm | `doc/datasheet.rst` |
+| `make datasheet` | every datasheet target above, with `make tuning` and `make offset300` | `doc/datasheet/` |
+
+Each datasheet target redraws its plot in `doc/datasheet/`.
 
 ## Ports of the core (`oshmix`)
 
@@ -134,11 +148,12 @@ settings are extra modes and are not characterised.
 | `layout/` | one Magic Tcl script a cell and the top, with the helpers they share in `common.tcl` |
 | `benches/` | ngspice decks and the application fixture (coils, sources, IF load) |
 | `measure/` | tone projection and the figures each bench prints, run as the decks' post scripts |
-| `tests/` | pytest tests of `measure/` and `tools/`, and the planted faults in `tests/faults/` |
+| `model/` | the Verilog-A model `oshmix.va`, its fit and the model bench |
+| `tests/` | pytest tests of `measure/`, `model/` and `tools/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and corners, and the pending list |
-| `sweeps/` | configurations of the long runs outside CI (crossings, tuning) |
-| `tools/` | gm/ID sweep, figure tables, offset histogram and layout picture |
-| `doc/` | design notes, review table, failure log, and the crossing, tuning and offset records |
+| `sweeps/` | configurations of the long runs outside CI (crossings, tuning, two-tone, datasheet sweeps) |
+| `tools/` | gm/ID sweep, figure tables, datasheet plots, offset histogram and layout picture |
+| `doc/` | datasheet, design notes, review table, failure log, and the crossing, tuning, two-tone and offset records |
 
 ## Tools
 
@@ -149,7 +164,8 @@ settings are extra modes and are not characterised.
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models from `libs.tech/combined`, Magic's device generators |
 | Magic 8.3 | the layout scripts, and signoff's extraction and DRC |
 | Netgen and KLayout | signoff's LVS and DRC, and the layout picture (KLayout's Python module in `$PYTHON_EXE`) |
-| Python 3.11 with numpy, scipy, pytest and matplotlib | the measurement code, its tests and the gm/ID plot |
+| OpenVAF | compiles the Verilog-A model to an OSDI library that ngspice loads |
+| Python 3.11 with numpy, scipy, pytest and matplotlib | the measurement code, the model fit, the tests and the plots |
 | GNU make | drives the above |
 
 ## CPU time
