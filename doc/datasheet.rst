@@ -17,9 +17,11 @@ at 2.3 GHz the IF is 100 MHz.
 - Drawn core 313.1 um by 215.3 um (67,415 um2)
 
 Every figure below names its run and says whether it comes from the extracted layout of the
-drawn core, the schematic netlists or the Verilog-A model. Runs named "whole run" are
-``signoff run signoff/oshmix.toml`` on 2026-12-24, which extracts the drawn top from
-``build/layout/oshmix.gds`` and simulates that netlist at every corner.
+drawn core, the schematic netlists or the Verilog-A model. Runs named "whole run" are one
+``signoff run signoff/oshmix.toml`` on 2026-12-24 of the tree that adds this datasheet, which
+extracts the drawn top from ``build/layout/oshmix.gds`` and simulates that netlist at every
+corner. It ended SIGNOFF PASS, with both planted faults caught. The crossing rows come from
+``signoff run signoff/oshmix_crossings.toml`` of the same tree and day.
 
 Ports
 -----
@@ -273,13 +275,13 @@ of process, supply and temperature found by ``make crossings`` (``doc/crossings.
      - extracted
    * - Lowest sink drain, crossing (sink_margin)
      - at least 0.15 V
-     - 0.244 V
+     - 0.271 V
      - ss, 1.5 V, -40 C, low passives
      - ``signoff run signoff/oshmix_crossings.toml``
      - extracted
    * - Peak drain-source voltage, crossing (vds_peak)
      - at most 1.95 V
-     - 1.76 V
+     - 1.69 V
      - ss, 1.95 V, -40 C
      - ``signoff run signoff/oshmix_crossings.toml``
      - extracted

@@ -77,8 +77,9 @@ shows the fix. The checks listed against a row are the ones that hold it in ``si
      - blocking as planned
      - An own row holds the model's own LP gain to 4 dB at every corner, and that fault names
        it.
-     - Not built yet. The row ``model_gain_floor`` and the fault are listed in
-       ``signoff/pending``.
+     - Own row ``model_gain_floor`` of ``signoff/oshmix.toml`` at every corner, and the fault
+       ``tests/faults/gm_tank_cap_size.patch``, which brings the refitted model's LP gain to
+       3.05 dB at tt and 1.54 dB at fast.
    * - DR8
      - The I/Q core. With the coupling capacitors inside gm_pair, a second quad would join
        the first at the switch sources. In HL, at the I LO crossing, a Q switch 0.45 V higher

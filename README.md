@@ -170,19 +170,21 @@ settings are extra modes and are not characterised.
 
 ## CPU time
 
-Each figure is the time of one run on the extracted top, one thread a run, taken from the
-last whole `signoff run signoff/oshmix.toml` while eight runs shared the eight cores.
+Each figure is the wall time of one run on the extracted top, taken from the last whole
+`signoff run signoff/oshmix.toml` while the runs shared the eight cores. Every ngspice process
+runs one thread. The model bench runs its two modes as two processes at once, so it holds two
+cores while signoff counts one, and the other runs of that whole run took up to twice their
+time alone.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conversion | 55 s | 43 s | 48 s |
-| compression | 161 s | 134 s | 152 s |
-| mode | 300 s | 294 s | 285 s |
-| power | 60 s | 68 s | 65 s |
-| headroom | 67 s | 56 s | 45 s |
-| offset (60 runs, slow only) | | 2,938 s | |
+| conversion | 72 s | 79 s | 75 s |
+| compression | 269 s | 254 s | 258 s |
+| mode | 595 s | 586 s | 609 s |
+| power | 102 s | 120 s | 117 s |
+| headroom | 127 s | 121 s | 91 s |
+| model (two processes) | 359 s | 344 s | 354 s |
+| offset (60 runs, slow only) | | 4,121 s | |
 
-That whole run, with its planted fault, took 12 minutes 50 seconds on 8 cores (78 CPU
-minutes). The schematic runs of first light took about a fifth of these times. `.ci/run` on a
-clean clone, with the layout built from source, every configuration and both planted faults,
-took 17.7 minutes on 8 cores (88 CPU minutes).
+That whole run, with its two planted faults, took 24.6 minutes on 8 cores: 20.6 minutes of
+benches and 3.9 minutes for the faults. Before the model bench the same run took 12.8 minutes.
