@@ -188,3 +188,6 @@ time alone.
 
 That whole run, with its two planted faults, took 24.6 minutes on 8 cores: 20.6 minutes of
 benches and 3.9 minutes for the faults. Before the model bench the same run took 12.8 minutes.
+`.ci/run` on a clean clone with an empty HOME, with the layout built from source, every
+configuration and all three planted faults, took 29.6 minutes on 8 cores, and every
+configuration ended SIGNOFF PASS.
