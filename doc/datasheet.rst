@@ -9,12 +9,15 @@ block turns a 50 uA reference into every bias voltage. The only stack between th
 load, one switch and one sink, so the core works from 1.5 V. With the RF at 2.4 GHz and the LO
 at 2.3 GHz the IF is 100 MHz.
 
-- Conversion gain 12.5 dB (LP) and 13.6 dB (HL) at tt, at least 10.0 dB at every corner
-- Input 1 dB compression -12.7 dBm at the pins in HL at tt, -14.1 dBm at the worst corner
-- IIP3 -2.9 dBm at the pins in HL at tt
-- Supply 1.5 to 1.95 V, 18.4 mW (LP) and 22.5 mW (HL) at 1.8 V, coils included
+- Conversion gain 12.5 dB (LP) and 13.6 dB (HL) at tt, at least 10.0 dB at every corner (whole
+  run, extracted)
+- Input 1 dB compression -12.7 dBm at the pins in HL at tt, -14.1 dBm at the worst corner (whole
+  run, extracted)
+- IIP3 -2.9 dBm at the pins in HL at tt (``make twotone``, extracted, and the whole run's model)
+- Supply 1.5 to 1.95 V, 18.4 mW (LP) and 22.5 mW (HL) at 1.8 V, coils included (whole run,
+  extracted)
 - Two static mode pins, no trim
-- Drawn core 313.1 um by 215.3 um (67,415 um2)
+- Drawn core 313.1 um by 215.3 um (67,415 um2, ``make layout``)
 
 Every figure below names its run and says whether it comes from the extracted layout of the
 drawn core, the schematic netlists or the Verilog-A model. Runs named "whole run" are one
@@ -70,7 +73,7 @@ Modes
      - Pair, a side
      - Quad sink, a side
      - Follower, a side
-     - Supply power, tt, 1.8 V
+     - Supply power, tt, 1.8 V (whole run, extracted)
    * - 0
      - 0
      - low power (LP)
@@ -100,8 +103,10 @@ Modes
      - 1.2 mA
      - not measured
 
-mode_gm switches the pair's bias step and mode_quad switches the steps of the quad sink and the
-LO bias. The two mixed settings are not characterised on the transistors. The model covers them
+The currents a side are the values the mirror ratios set. ``make block-currents`` (schematic, tt)
+measures 3.01 and 3.49 mA a side in the pair, 0.61 and 1.22 mA in each quad sink, and 1.28 and
+1.26 mA in each follower. mode_gm switches the pair's bias step and mode_quad switches the steps
+of the quad sink and the LO bias. The two mixed settings are not characterised on the transistors. The model covers them
 by taking its transconductance terms from mode_gm and its commutation, output and supply terms
 from mode_quad. After a change between LP and HL the gain settles within 0.5 dB in at most
 40 ns (whole run, extracted, slow corner).
@@ -119,7 +124,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - RF
-     - 2.4 GHz, the tanks peak at 2395 MHz (LP) and 2421 MHz (HL)
+     - 2.4 GHz, the tanks peak at 2395 MHz (LP) and 2421 MHz (HL) at tt (``make tuning``, extracted)
    * - LO
      - 2.3 GHz, 0 dBm available from 100 ohm differential (0.894 V EMF), about 0.45 V peak a gate
    * - Reference current
@@ -586,6 +591,7 @@ Not covered
 - Noise is not characterised. ngspice has no periodic noise analysis, and the specification
   sets no noise row.
 - The mixed mode settings are not characterised on the transistors.
-- The specification leaves an I/Q pair of quads on the same core for later, and it is not built.
+- The specification leaves an I/Q pair of quads on the same core for later. It is not built and
+  stands in ``signoff/pending``.
   Each quad keeps its own coupling capacitors and sinks inside the quad cell, so a second quad
   can hang on the tank nodes.

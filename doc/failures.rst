@@ -260,6 +260,20 @@ A bias slip too weak to fail the model's floor
 - Run: ``signoff sim signoff/oshmix.toml model --corner tt`` and ``conversion --corner tt`` on a
   patched copy with its layout rebuilt.
 
+A load slip that opened the IF nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: a planted slip that drew the IF load units as generic poly resistors instead of
+  res_high_po gave -228 dB of conversion gain in both modes, so the output was open rather than
+  lower.
+- Cause: not traced in the extraction. The generic poly generator draws its contacts and ends
+  differently from the res_high_po generator, so the load script's fixed bus positions most
+  likely missed the units' ends.
+- Fix: that slip was dropped. A planted fault must keep the circuit working, so the tank MIM
+  size slip, whose script sizes the cell from one parameter, took its place.
+- Run: ``signoff sim signoff/oshmix.toml conversion --corner tt`` on a patched copy with its
+  layout rebuilt.
+
 Model fit on a core that compresses late
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

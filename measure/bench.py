@@ -70,6 +70,15 @@ def window_option(parser, default):
     )
 
 
+def step_options(parser):
+    parser.add_argument("--start-ns", type=float, default=15.0, help="start of the first step")
+    parser.add_argument("--step-ns", type=float, default=15.0, help="length of each power step")
+    parser.add_argument("--steps", type=int, default=None,
+                        help="number of steps (default: every whole step in the record)")
+    parser.add_argument("--window-ns", type=float, default=10.0,
+                        help="projection window at the end of each step")
+
+
 def run(module, add_options, figures, argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
@@ -105,6 +114,26 @@ def power_steps(wave, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0):
     powers = [input_power_dbm(wave, end - window, end) for end in ends]
     gains = [gain_db(wave, end - window, end) for end in ends]
     return powers, gains
+
+
+def one_db_point(powers, gains, label):
+    """Small-signal gain from the first two steps, the interpolated 1 dB point and the step past it."""
+    small_signal = (gains[0] + gains[1]) / 2.0
+    target = small_signal - 1.0
+    below = next((k for k in range(1, len(gains)) if gains[k] < target), None)
+    if below is None:
+        raise MeasureError(
+            f"{label}gain never fell 1 dB below {small_signal:.2f} dB "
+            f"(last step at {powers[-1]:.1f} dBm, {gains[-1]:.2f} dB)"
+        )
+    steps_past = len(gains) - below
+    if steps_past < 2:
+        raise MeasureError(
+            f"{label}only {steps_past} step past the 1 dB point, the sweep must go at least two steps beyond it"
+        )
+    fraction = (target - gains[below - 1]) / (gains[below] - gains[below - 1])
+    p1db = powers[below - 1] + fraction * (powers[below] - powers[below - 1])
+    return small_signal, p1db, below
 
 
 def warn(module, message):

@@ -40,7 +40,7 @@ def mode_figures(folder, mode, start, stop):
 
     unaccounted = values[f"supply_{mode}_ma"] - values[f"blocks_{mode}_ma"]
     if abs(unaccounted) > CLOSURE_TOLERANCE * values[f"supply_{mode}_ma"]:
-        bench.warn(MODULE, f"{mode}: the blocks leave {unaccounted:.4g} mA of the supply current unaccounted")
+        raise MeasureError(f"{wave.path.name}: the blocks leave {unaccounted:.4g} mA of the supply current unaccounted")
     return values
 
 

@@ -236,7 +236,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench")
     parser.add_argument("--start-ns", type=float, default=15.0, help="start of the first step")
     parser.add_argument("--step-ns", type=float, default=15.0, help="length of each RF step")
-    parser.add_argument("--steps", type=int, default=10, help="number of RF steps")
+    parser.add_argument("--steps", type=int, default=13, help="number of RF steps of the deck")
     parser.add_argument("--window-ns", type=float, default=10.0, help="window at the end of each step")
     options = parser.parse_args(argv)
     schedule = (options.start_ns * NS, options.step_ns * NS, options.steps, options.window_ns * NS)

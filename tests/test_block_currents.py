@@ -35,12 +35,18 @@ def test_sinks_not_counted_twice(tmp_path):
     assert figures["blocks_hl_ma"] == pytest.approx(figures["supply_hl_ma"], abs=1e-3)
 
 
-def test_unaccounted_supply_current_warns(tmp_path, capsys):
+def test_unaccounted_supply_current_fails(tmp_path):
     record(tmp_path / "block_currents_lp.txt", LP, extra_a=0.5e-3)
     record(tmp_path / "block_currents_hl.txt", HL)
+    with pytest.raises(MeasureError, match="0.5 mA of the supply current unaccounted"):
+        block_currents.figures(tmp_path)
+
+
+def test_supply_current_within_tolerance_passes(tmp_path):
+    record(tmp_path / "block_currents_lp.txt", LP, extra_a=0.05e-3)
+    record(tmp_path / "block_currents_hl.txt", HL)
     figures = block_currents.figures(tmp_path)
-    assert figures["supply_lp_ma"] - figures["blocks_lp_ma"] == pytest.approx(0.5, abs=1e-3)
-    assert "unaccounted" in capsys.readouterr().err
+    assert figures["supply_lp_ma"] - figures["blocks_lp_ma"] == pytest.approx(0.05, abs=1e-3)
 
 
 def test_negative_current_fails(tmp_path):
