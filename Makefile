@@ -1,13 +1,18 @@
 PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion compression offset mode power headroom model
+IQ_BENCHES := iq_conversion iq_compression power iq_offset iq_mode
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAF_CELLS := gm_pair quad if_load if_buffer bias
-LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_CELLS) oshmix))))
+IQ_LEAF_CELLS := quad_half if_load_double if_buffer_iq
+LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_CELLS) $(IQ_LEAF_CELLS) oshmix oshmix_iq))))
 
-.PHONY: setup sim test pytest signoff gmid layout tuning crossings offset300 \
-	twotone datasheet gain-power lo-power supply block-currents mode-windows model-twotone
+.PHONY: setup netlists sim test pytest signoff gmid layout tuning crossings offset300 \
+	twotone datasheet gain-power lo-power supply block-currents mode-windows model-twotone \
+	iq-image iq-crossings iq-mismatch pictures
 
 setup: build/.setup
 
@@ -16,9 +21,35 @@ build/.setup: requirements.txt
 	mkdir -p build
 	touch $@
 
+# NETLISTS
+# The quad, the IF load and the IF buffer are typed out by their scripts in cells/, once for the
+# single core and once for the I/Q core. The committed files must equal what the scripts print
+# (tests/test_netlists.py).
+netlists:
+	cd cells && $(PYTHON) quad.py --rows 2 >quad.sp && $(PYTHON) quad.py --rows 1 >quad_half.sp
+	cd cells && $(PYTHON) if_load.py --scale 1 >if_load.sp && $(PYTHON) if_load.py --scale 2 >if_load_double.sp
+	cd cells && $(PYTHON) if_buffer.py --sink-fingers 24 >if_buffer.sp
+	cd cells && $(PYTHON) if_buffer.py --sink-fingers 18 >if_buffer_iq.sp
+
 # MAIN JOB
+# Both cores at once, four jobs each, so the wait is about the longest bench (mode). The
+# mismatch benches draw SIM_SAMPLES samples at each temperature, where CI draws 30. A run
+# that fails still leaves its table, and make stops after both tables are printed.
+SIM_OUT := build/sim
+SIM_SAMPLES := 6
+
 sim: setup layout
-	@for bench in $(BENCHES); do signoff sim signoff/oshmix.toml $$bench --corner tt || exit 1; done
+	@mkdir -p $(SIM_OUT)
+	@{ signoff sim signoff/oshmix.toml $(BENCHES) --corner tt --samples $(SIM_SAMPLES) -j 4 --out $(SIM_OUT)/oshmix \
+		>$(SIM_OUT)/oshmix.log 2>&1; echo $$? >$(SIM_OUT)/oshmix.rc; } & \
+	{ signoff sim signoff/oshmix_iq.toml $(IQ_BENCHES) --corner tt --samples $(SIM_SAMPLES) -j 4 --out $(SIM_OUT)/oshmix_iq \
+		>$(SIM_OUT)/oshmix_iq.log 2>&1; echo $$? >$(SIM_OUT)/oshmix_iq.rc; } & \
+	wait
+	@status=0; for core in oshmix oshmix_iq; do \
+		echo "== $$core at tt ($(SIM_OUT)/$$core.log)"; \
+		$(PYTHON) tools/figure_table.py --text $(SIM_OUT)/$$core/spec tt || status=1; \
+		test "$$(cat $(SIM_OUT)/$$core.rc)" = 0 || { echo "signoff sim of $$core failed" >&2; status=1; }; \
+	done; exit $$status
 
 # LAYOUT
 # Each script runs in build/layout, where it saves its .mag and writes its GDS. Magic exits 0
@@ -31,7 +62,18 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/$*.log; echo "$@ was not written" >&2; exit 1; }
 
-build/layout/oshmix.gds: $(patsubst %,build/layout/%.gds,$(filter-out oshmix,$(LAYOUT_CELLS)))
+build/layout/oshmix.gds: $(patsubst %,build/layout/%.gds,$(LEAF_CELLS)) layout/top.tcl
+build/layout/oshmix_iq.gds: $(patsubst %,build/layout/%.gds,gm_pair bias $(IQ_LEAF_CELLS)) layout/top.tcl
+
+# An I/Q leaf is its single-core script run with one parameter changed.
+build/layout/quad_half.gds: layout/quad.tcl
+build/layout/if_load_double.gds: layout/if_load.tcl
+build/layout/if_buffer_iq.gds: layout/if_buffer.tcl
+
+# Pictures of the drawn cores for the README and the datasheet.
+pictures: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/oshmix.gds -o doc/layout/oshmix.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/oshmix_iq.gds -o doc/layout/oshmix_iq.png --width 800
 
 # TESTS AND SIGN-OFF
 test: pytest layout signoff
@@ -62,6 +104,23 @@ crossings: setup layout
 	$(PYTHON) tools/figure_table.py build/signoff/crossings.sim.conversion+headroom+power+compression/spec \
 		$(CROSSINGS) >build/crossings_extracted.rst
 	cat build/crossings_schematic.rst build/crossings_extracted.rst
+
+# The I/Q core's direct image run and its worst crossings, extracted.
+IQ_CROSSINGS := ff_hot_low ss_cold_low_passives_low ss_cold_high ff_hot_high_passives_high
+
+iq-image: setup layout
+	signoff sim sweeps/iq.toml iq_image --corner tt --out build/signoff/iq_image
+	$(PYTHON) tools/figure_table.py --text build/signoff/iq_image/spec tt
+
+iq-crossings: setup layout
+	signoff sim sweeps/iq.toml iq_conversion iq_compression --corner $(subst $(space),$(comma),$(IQ_CROSSINGS)) \
+		-j 6 --out build/signoff/iq_crossings
+	$(PYTHON) tools/figure_table.py build/signoff/iq_crossings/spec $(IQ_CROSSINGS)
+
+# The 30 samples of the I/Q mismatch rows, and their histograms.
+iq-mismatch: setup layout
+	signoff sim signoff/oshmix_iq.toml iq_offset --out build/signoff/iq_mismatch
+	$(PYTHON) tools/iq_histogram.py --runs build/signoff/iq_mismatch/spec/iq_offset
 
 offset300: setup layout
 	signoff sim signoff/oshmix.toml offset --corner slow --samples 300 --schematic

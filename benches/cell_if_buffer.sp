@@ -1,43 +1,12 @@
 IF buffer gain into the IF load at the high-linearity quad current
 .include cells/if_buffer.sp
+.include benches/cell_if_buffer_fixture.sp
+
+* if_load's 2.85 um by 7.8 um units and 23.5 um MIMs, 1.2 mA a side, 24 sink fingers
+.param unit_length = 7.8
+.param ripple_side = 23.5
+.param i_quad = 1.2m
 
 Vsupply vdd 0 {vdd}
 xdut vdd ifc_p ifc_n if_p if_n vb_buf 0 if_buffer
-
-* IF NODES
-* The load cell's four 2.85 um by 7.8 um units and ripple MIM on each side, with the quad's
-* high-linearity current and a 1 mA differential AC part.
-XRload_p1 vdd ifc_p vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
-XRload_p2 vdd ifc_p vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
-XRload_p3 vdd ifc_p vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
-XRload_p4 vdd ifc_p vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
-XRload_n1 vdd ifc_n vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
-XRload_n2 vdd ifc_n vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
-XRload_n3 vdd ifc_n vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
-XRload_n4 vdd ifc_n vdd sky130_fd_pr__res_high_po w=2.85 l=7.8
-XCripple_p ifc_p vdd sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-XCripple_n ifc_n vdd sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-Iquad_p ifc_p 0 dc 1.2m ac 0.5m
-Iquad_n ifc_n 0 dc 1.2m ac 0.5m 180
-
-* SINK BIAS
-* the bias block's replica, one 10 um finger at 50 uA for the ratio of 24
-Ibuf vdd vb_buf 50u
-XMbuf_rep vb_buf vb_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCd_buf vb_buf 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* IF LOAD
-* 1 kohm and 1 pF differential, as in the application fixture
-Rif if_p if_n 1k
-Cif if_p if_n 1p
-
-.control
-set num_threads=1
-op
-let low = min(v(if_p), v(if_n))
-echo "sink_drain_v = $&low"
-ac lin 1 100e6 100e6
-let gain = mag((v(if_p) - v(if_n)) / (v(ifc_p) - v(ifc_n)))
-echo "gain = $&gain"
-.endc
 .end

@@ -1,40 +1,12 @@
 IF load drop and transimpedance at the high-linearity quad current
 .include cells/if_load.sp
+.include benches/cell_if_load_fixture.sp
 
+* two switch drains a side (about 40 fF) and the buffer's 1.2 mA sinks
 .param i_quad = 1.2m
-.param i_if = 0.1m
-.param f_if = 100e6
+.param drain_side = 4.4
+.param i_sink = 1.2m
 
 Vsupply vdd 0 {vdd}
 xdut vdd ifc_p ifc_n if_load
-
-* QUAD DRAINS
-* Two switch drains a side: the high-linearity DC current with a 100 MHz differential part,
-* and about 40 fF of drain junction and wiring.
-Iquad_p ifc_p 0 dc {i_quad} sin({i_quad} {i_if} {f_if})
-Iquad_n ifc_n 0 dc {i_quad} sin({i_quad} {-i_if} {f_if})
-XCdrain_p ifc_p 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-XCdrain_n ifc_n 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-
-* FOLLOWERS
-* The buffer's input devices on 1.2 mA sinks load the IF nodes as in the core.
-XMfollow_p vdd ifc_p if_p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
-XMfollow_n vdd ifc_n if_n 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
-Isink_p if_p 0 1.2m
-Isink_n if_n 0 1.2m
-
-.control
-set num_threads=1
-save v(vdd) v(ifc_p) v(ifc_n)
-tran 10p 30n
-meas tran ifc_p_v avg v(ifc_p) from=20n to=30n
-meas tran ifc_n_v avg v(ifc_n) from=20n to=30n
-meas tran supply_v avg v(vdd) from=20n to=30n
-let vif = v(ifc_p) - v(ifc_n)
-meas tran swing_v pp vif from=20n to=30n
-let drop = max(supply_v - ifc_p_v, supply_v - ifc_n_v)
-let transimpedance = swing_v / (4 * 0.1m)
-echo "drop_v = $&drop"
-echo "transimpedance_ohm = $&transimpedance"
-.endc
 .end

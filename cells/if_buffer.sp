@@ -1,3 +1,4 @@
+* Typed out by cells/if_buffer.py with 24 sink fingers. Edit the script, not this file.
 .subckt if_buffer vdd ifc_p ifc_n if_p if_n vb_buf vss
 
 * FOLLOWERS

@@ -1,3 +1,4 @@
+* Typed out by cells/if_load.py at 1 times the single core's resistance. Edit the script, not this file.
 .subckt if_load vdd ifc_p ifc_n
 
 * LOAD RESISTORS

@@ -1,3 +1,4 @@
+* Typed out by cells/quad.py with 2 switch rows. Edit the script, not this file.
 .subckt quad tank_p tank_n lo_p lo_n ifc_p ifc_n vb_lo vb_sink vss
 
 * RF COUPLING

@@ -526,3 +526,182 @@ Every figure, extracted
      - 14.49
      - 14.29
      - 21.25
+
+I/Q core
+--------
+
+The I/Q core shares gm_pair and the bias with the single core, so we ran its conversion and
+compression benches on the extracted I/Q core at the single core's three worst crossings
+(ff_hot_low for LP gain, ss_cold_low_passives_low for the sink margin, ss_cold_high for the
+drain-source peak) and at ff_hot_high_passives_high, its tightest for the cascode stress. The
+first three are from ``make iq-crossings`` on 2026-12-24, and the fourth from
+``signoff sim sweeps/iq.toml iq_conversion iq_compression --corner ff_hot_high_passives_high``
+on the same tree and day, since added to that target. The corners are in ``sweeps/iq.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst crossing
+     - Whole run, worst corner
+   * - LP gain, lower path
+     - at least 4 dB
+     - 11.43 dB (ff_hot_low)
+     - 10.88 dB (fast)
+   * - Image rejection from the I/Q balance, lower mode
+     - at least 40 dB
+     - 44.5 dB (ff_hot_high_passives_high)
+     - 50.7 dB (slow)
+   * - Input P1dB, HL, lower path
+     - at least -20 dBm
+     - -14.48 dBm (ss_cold_low_passives_low)
+     - -14.45 dBm (slow)
+   * - Peak drain-source voltage, pair and cascodes
+     - at most 1.95 V
+     - 1.740 V (ff_hot_high_passives_high)
+     - 1.753 V (fast)
+   * - Lowest quad or buffer sink drain, HL, up to -20 dBm
+     - at least 0.15 V
+     - 0.315 V (ff_hot_low)
+     - 0.290 V (slow)
+
+No crossing came within 1 dB or 0.05 V of its limit, so none is kept as a row. The nearest is
+the image rejection at ff_hot_high_passives_high, 4.5 dB above its limit, where the paths
+differ by 0.10 dB in LP gain and 0.05 degrees in phase against 0.006 dB and 0.015 degrees at
+the fast corner. We have not traced that imbalance to a cell. Every figure of the four runs,
+typed out by ``tools/figure_table.py`` from their run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_low_passives_low
+     - ss_cold_high
+     - ff_hot_high_passives_high
+   * - iq_compression.buffer_sink_margin_v
+     - 0.5173
+     - 0.3835
+     - 0.7257
+     - 0.8692
+   * - iq_compression.gain_small_i_db
+     - 12
+     - 14.18
+     - 16.06
+     - 13.74
+   * - iq_compression.gain_small_q_db
+     - 11.95
+     - 14.17
+     - 16.03
+     - 13.63
+   * - iq_compression.p1db_hl_dbm
+     - -11.25
+     - -14.48
+     - -14.43
+     - -11.43
+   * - iq_compression.p1db_i_dbm
+     - -11.25
+     - -14.48
+     - -14.43
+     - -11.43
+   * - iq_compression.p1db_q_dbm
+     - -11.12
+     - -14.48
+     - -14.4
+     - -11.14
+   * - iq_compression.quad_sink_margin_v
+     - 0.3154
+     - 0.3278
+     - 0.3502
+     - 0.3426
+   * - iq_compression.sink_margin_v
+     - 0.3154
+     - 0.3278
+     - 0.3502
+     - 0.3426
+   * - iq_compression.steps_past
+     - 3
+     - 4
+     - 4
+     - 3
+   * - iq_compression.vds_peak_v
+     - 1.314
+     - 1.297
+     - 1.707
+     - 1.74
+   * - iq_conversion.gain_i_hl_db
+     - 12
+     - 14.17
+     - 16.05
+     - 13.75
+   * - iq_conversion.gain_i_lp_db
+     - 11.46
+     - 13.47
+     - 15.43
+     - 13.24
+   * - iq_conversion.gain_lp_db
+     - 11.43
+     - 13.46
+     - 15.41
+     - 13.14
+   * - iq_conversion.gain_min_db
+     - 11.43
+     - 13.46
+     - 15.41
+     - 13.14
+   * - iq_conversion.gain_q_hl_db
+     - 11.98
+     - 14.17
+     - 16.04
+     - 13.7
+   * - iq_conversion.gain_q_lp_db
+     - 11.43
+     - 13.46
+     - 15.41
+     - 13.14
+   * - iq_conversion.imbalance_db
+     - 0.033
+     - 0.002473
+     - 0.01445
+     - 0.103
+   * - iq_conversion.imbalance_hl_db
+     - -0.01629
+     - -0.001373
+     - -0.007448
+     - -0.05085
+   * - iq_conversion.imbalance_lp_db
+     - -0.033
+     - -0.002473
+     - -0.01445
+     - -0.103
+   * - iq_conversion.irr_db
+     - 54.36
+     - 75.35
+     - 61.51
+     - 44.52
+   * - iq_conversion.irr_hl_db
+     - 60.31
+     - 77.28
+     - 66.94
+     - 50.66
+   * - iq_conversion.irr_lp_db
+     - 54.36
+     - 75.35
+     - 61.51
+     - 44.52
+   * - iq_conversion.phase_error_deg
+     - 0.02681
+     - 0.01279
+     - 0.0156
+     - 0.04761
+   * - iq_conversion.phase_hl_deg
+     - 90.03
+     - 90.01
+     - 90.02
+     - 90.02
+   * - iq_conversion.phase_lp_deg
+     - 90.03
+     - 90.01
+     - 90.01
+     - 90.05

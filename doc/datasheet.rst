@@ -18,6 +18,9 @@ at 2.3 GHz the IF is 100 MHz.
   extracted)
 - Two static mode pins, no trim
 - Drawn core 313.1 um by 215.3 um (67,415 um2, ``make layout``)
+- I/Q core ``oshmix_iq`` on the same transconductor: 13.6 dB (LP) and 14.3 dB (HL) at tt, image
+  rejection from the I/Q balance 58.2 dB at tt and 43.3 dB worst of 60 mismatch runs, 24.8 mW in
+  HL at tt (I/Q whole run, extracted)
 
 Every figure below names its run and says whether it comes from the extracted layout of the
 drawn core, the schematic netlists or the Verilog-A model. Runs named "whole run" are one
@@ -502,10 +505,219 @@ The cells are drawn from the kit's device generators by the Magic scripts in ``l
 bias block is the largest cell. It holds five 30 um decoupling MIMs and about 1 mm of 1 um long
 PMOS mirror fingers.
 
+I/Q core
+--------
+
+``oshmix_iq`` gives I and Q outputs from one RF input. gm_pair and the bias block are those of
+``oshmix``, and two half quads share the tank nodes, each with its own IF load (twice the
+single core's resistance) and its own IF buffer (sinks of 0.9 mA a side). The ports are those
+of ``oshmix`` with the LO and IF pairs doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - lo_i_p, lo_i_n
+     - in
+     - I LO, 0 dBm from 100 ohm differential, AC-coupled inside, labelled on the I quad's pins
+   * - lo_q_p, lo_q_n
+     - in
+     - Q LO, as the I LO and lagging it by 90 degrees, labelled on the Q quad's pins
+   * - if_i_p, if_i_n
+     - out
+     - buffered I output, DC-coupled follower outputs
+   * - if_q_p, if_q_n
+     - out
+     - buffered Q output, DC-coupled follower outputs
+
+The other ports (vdd, vss, rf_p, rf_n, tank_p, tank_n, iref, mode_gm, mode_quad) and the modes
+are as on ``oshmix``. The I/Q fixture (``benches/fixture_iq.sp``) holds the same coils, RF
+source and mode pins as the single core's, two LO sources of 0 dBm from 100 ohm differential at
+2.3 GHz with lo_q lagging lo_i by 90 degrees, and 1 kohm with 1 pF on each IF output.
+
+With lo_q lagging and the RF above the LO, the Q output leads the I output by 90 degrees. I and
+Q are the complex IF amplitudes, projected over whole 10 ns periods, and the image rejection is
+\|I - jQ\|^2 over \|I + jQ\|^2. It keeps its sign, so a core with its Q LO swapped reads about
+minus its rejection and fails the row.
+
+Rows
+~~~~
+
+The figures come from one whole ``signoff run signoff/oshmix_iq.toml`` on 2026-12-24, on the
+extracted layout of the drawn I/Q core at every corner. It ended SIGNOFF PASS, and the planted
+lo_q swap failed the row ``irr``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Conversion gain, lowest path and mode (function)
+     - at least 4 dB
+     - 13.64 dB
+     - 15.69 dB
+     - 10.88 dB
+   * - Conversion gain, LP, lower path (gain_lp)
+     - at least 4 dB
+     - 13.64 dB
+     - 15.69 dB
+     - 10.88 dB
+   * - Conversion gain, HL, I / Q
+     -
+     - 14.28 / 14.27 dB
+     - 16.26 / 16.24 dB
+     - 11.61 / 11.60 dB
+   * - Gain imbalance Q over I, LP / HL
+     -
+     - -0.021 / -0.011 dB
+     - -0.050 / -0.024 dB
+     - -0.006 / -0.003 dB
+   * - Q minus I phase, LP / HL
+     -
+     - 90.02 / 90.02 deg
+     - 90.02 / 90.01 deg
+     - 90.01 / 90.02 deg
+   * - Image rejection from the I/Q balance, lower mode (irr)
+     - at least 40 dB
+     - 58.2 dB
+     - 50.7 dB
+     - 68.7 dB
+   * - Input P1dB, HL, lower path (p1db_hl)
+     - at least -20 dBm
+     - -12.88 dBm
+     - -14.45 dBm
+     - -11.50 dBm
+   * - Supply power, HL, coils included (power_hl, tt only)
+     - at most 26 mW
+     - 24.79 mW
+     - 19.15 mW
+     - 28.53 mW
+   * - Supply power, LP, coils included
+     -
+     - 20.74 mW
+     - 16.01 mW
+     - 23.91 mW
+   * - Pair current over its mirror ratio (pair_ratio)
+     - at most 1.10
+     - 1.003
+     - 0.938
+     - 1.080
+   * - Peak drain-source voltage, pair and cascodes, up to the later P1dB (vds_peak)
+     - at most 1.95 V
+     - 1.52 V
+     - 1.27 V
+     - 1.75 V
+   * - Lowest quad or buffer sink drain, HL, up to -20 dBm (sink_margin)
+     - at least 0.15 V
+     - 0.336 V
+     - 0.290 V
+     - 0.341 V
+   * - Mode settling, worse edge and path (mode_settling, slow only)
+     - at most 200 ns
+     -
+     - 20 ns
+     -
+
+The mismatch rows run one deck a sample at slow, -40 and 85 C, 30 samples at each, with the RF
+on at -30 dBm at the pins, both modes in each deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst of 60 runs
+   * - IF offset, both paths and modes (offset)
+     - at most 30 mV
+     - 10.38 mV (-40 C, sample 4)
+   * - Image rejection from the I/Q balance, lower mode (irr_mismatch)
+     - at least 35 dB
+     - 43.3 dB (-40 C, sample 3)
+   * - Lowest quad sink drain (sink_margin_mismatch)
+     - at least 0.15 V
+     - 0.362 V (85 C, sample 1)
+
+.. image:: datasheet/iq_mismatch.png
+
+IF offset of both paths and image rejection of the 60 mismatch runs of the whole run (extracted,
+``tools/iq_histogram.py``, or ``make iq-mismatch`` for a fresh run of the same samples). The
+offsets have a sigma of 3.11 mV over both paths and modes, and the median rejection is 51.9 dB.
+
+Direct image
+~~~~~~~~~~~~
+
+The rejection above is computed from the balance of I and Q at the wanted tone. The direct run
+puts the RF at 2.2 GHz, the LO minus the IF, and compares the wanted sideband I - jQ per volt of
+RF input against that of the wanted tone at 2.4 GHz, -30 dBm at the pins in both cases. It ran
+as ``make iq-image`` on 2026-12-24 on the extracted I/Q core at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Direct image rejection
+     - From the balance (whole run)
+     - Image conversion gain into the I path alone
+   * - LP
+     - 60.1 dB
+     - 58.2 dB
+     - 12.78 dB
+   * - HL
+     - 63.8 dB
+     - 63.8 dB
+     - 13.78 dB
+
+The image converts into each path at about the wanted tone's gain, so the rejection holds only
+where I and Q are combined in quadrature after the core.
+
+Crossings
+~~~~~~~~~
+
+``make iq-crossings`` runs the I/Q conversion and compression benches on the extracted I/Q core
+at four of the single core's worst crossings. No figure came within 1 dB or 0.05 V of its
+limit, so no crossing row was added. The lowest image rejection of the crossings is 44.5 dB,
+at ff, 1.95 V, 85 C with high resistors and MIMs, and the lowest LP gain 11.43 dB at ff,
+1.5 V, 85 C (``doc/crossings.rst``).
+
+Layout
+~~~~~~
+
+.. image:: layout/oshmix_iq.png
+
+The drawn I/Q core, 328.3 um by 295.9 um (97,156 um2, ``make layout``, ``make pictures``). The
+Q path is the I path mirrored about the axis of gm_pair's tank pins. The half quad, the doubled
+load and the I/Q buffer are the single core's scripts run with one parameter changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Row of its own configuration
+   * - quad_half
+     - 6,023 um2
+     - gain of two half quads on one tank, weaker path, at least -3 dB
+   * - if_load_double
+     - 2,052 um2
+     - IF common-mode drop at the HL half-quad current, at most 0.40 V
+   * - if_buffer_iq
+     - 929 um2
+     - follower gain into 1 kohm and 1 pF, at least 0.74
+   * - oshmix_iq (top)
+     - 97,156 um2
+     - conversion gain, lowest path and mode, at least 4 dB
+
 Behavioural model
 -----------------
 
-``model/oshmix.va`` is a Verilog-A model of the core for OpenVAF, continuous in time. The RF pins
+``model/oshmix.va`` is a Verilog-A model of the single core for OpenVAF, continuous in time.
+It has no RF frequency response, because the tanks are not in it, so it holds near 2.4 GHz
+only, where it was fitted. The I/Q core has no model. The RF pins
 load the source with ``cin`` and the LO pins with ``clo``. The differential RF voltage v drives
 a current a1 v - a3 v^3, held at its peak value past v = sqrt(a1 / 3 a3). The LO commutates it
 by tanh(v_lo / knee). The IF current flows into a load of ``rload`` with a pole at ``fpole`` on
@@ -591,7 +803,4 @@ Not covered
 - Noise is not characterised. ngspice has no periodic noise analysis, and the specification
   sets no noise row.
 - The mixed mode settings are not characterised on the transistors.
-- The specification leaves an I/Q pair of quads on the same core for later. It is not built and
-  stands in ``signoff/pending``.
-  Each quad keeps its own coupling capacitors and sinks inside the quad cell, so a second quad
-  can hang on the tank nodes.
+- The behavioural model covers the single core near 2.4 GHz only, and the I/Q core has none.

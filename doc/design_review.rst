@@ -78,7 +78,7 @@ shows the fix. The checks listed against a row are the ones that hold it in ``si
      - An own row holds the model's own LP gain to 4 dB at every corner, and that fault names
        it.
      - Own row ``model_gain_floor`` of ``signoff/oshmix.toml`` at every corner, and the fault
-       ``tests/faults/gm_tank_cap_size.patch``, which brings the refitted model's LP gain to
+       ``tests/cases/faults/gm_tank_cap_size.patch``, which brings the refitted model's LP gain to
        3.05 dB at tt and 1.54 dB at fast.
    * - DR8
      - The I/Q core. With the coupling capacitors inside gm_pair, a second quad would join
@@ -91,8 +91,9 @@ shows the fix. The checks listed against a row are the ones that hold it in ``si
      - The port list of ``cells/quad.sp``. A one-off transient of the schematic at tt in HL, with a second
        quad on the tank nodes driven by a 90 degree LO, kept both quads' source nodes apart and
        the first quad's sink drain above 0.41 V. The I gain fell from 12.4 to 8.2 dB because the
-       RF current splits between the quads. That deck is not kept, and no I/Q bench exists yet,
-       so CI does not simulate the two-quad case.
+       RF current splits between the quads. That deck is not kept. The I/Q core now puts two
+       half quads, each with its own sources and sinks, on one tank, and its rows in
+       ``signoff/oshmix_iq.toml`` (``sink_margin`` among them) simulate that case in CI.
 
 Review of first light
 ---------------------
@@ -169,3 +170,51 @@ signoff applies to drawn cells, with a device drawn and extracted to try each po
        5.73 um.
      - The widths moved first, before any crossing or offset run.
      - The lvs check of each leaf cell's analog configuration.
+
+Review of the I/Q plan
+----------------------
+
+One reader checked the I/Q section of the plan against the built single core, its measured
+figures and the kit's model cards, by hand and without simulation. Three faults were shown
+with a failing case, and each is fixed in the I/Q core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - IQ1
+     - With lo_q lagging lo_i and the RF above the LO, the Q IF leads the I IF (Q = jI). An
+       image rejection taken as \|I + jQ\|^2 over \|I* + jQ*\|^2 reads the wanted tone as the
+       mirror, so a correct core reads about minus its rejection and fails, while the lo_q
+       swap reads positive and passes. A larger-over-smaller ratio cannot see the swap at all.
+     - blocking
+     - The rejection is \|I - jQ\|^2 over \|I + jQ\|^2 and keeps its sign. The I/Q fixture and
+       the datasheet state the convention.
+     - ``tests/test_iq.py`` (Q = j gives at least 60 dB, Q = -j at most -60 dB, 0.7 degrees
+       with 0.12 dB gives 40.7 dB, and a swapped pair fails a 40 dB limit), the rows ``irr``
+       and ``irr_mismatch``, and the fault ``tests/cases/faults/iq_lo_q_swap.patch`` on
+       ``irr``.
+   * - IQ2
+     - HL at tt and 1.8 V. The single core's 22.51 mW plus a second follower pair at 1.2 mA a
+       side is 26.83 mW against 26 mW. Followers at 0.6 mA a side fail the other way, because
+       at the slow HL 1 dB point 1 kohm and 1 pF draw 0.54 mA a side and the follower cuts off
+       one step later.
+     - major
+     - The I/Q buffer's sinks are 18 fingers where the single buffer has 24, so they carry
+       0.9 mA a side from the same vb_buf, and the I/Q core is held to 26 mW at tt.
+     - Own row ``power_hl`` of ``signoff/oshmix_iq.toml`` at tt, and ``p1db_hl`` with the
+       buffer sink drain of ``iq_compression`` at every corner.
+   * - IQ3
+     - The I/Q benches repeated at every corner, with 60 more mismatch runs that need the RF
+       on, would bring CI near 50 to 60 minutes.
+     - major
+     - One mismatch deck a sample with the RF on at -30 dBm gives both offsets, the sink
+       margin and the rejection. There is no I/Q headroom bench, because the compression deck
+       gives the sink margin, and I/Q mode settling runs at slow only, since its bias lines
+       carry the single core's gate loads.
+     - The CI time in the README.

@@ -287,3 +287,27 @@ Model fit on a core that compresses late
   0.159 and 0.110 dB at tt before and after).
 - Run: ``signoff sim signoff/oshmix.toml model --corner tt`` and ``--corner fast`` on the
   patched copy, and ``--corner tt`` on the nominal core.
+
+I/Q core failures
+-----------------
+
+Supply spine against the Q load's MIM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: 14 capm.11 errors (MIM spacing to unrelated metal3 under 1.34 um) along the left
+  edge of the Q load in the I/Q top.
+- Cause: the vdd spine was drawn 2 um wide right up to the IF column, where the single top
+  stops its riser 0.4 um short. The mirrored load's ripple MIMs sit near that edge.
+- Fix: the spine runs from 2.4 to 0.4 um left of the column, as in the single top.
+- Run: ``signoff run signoff/oshmix_iq_top.toml``, drc.
+
+Channel vss strap beside the half quad's inner metal3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: four met3.3c errors (spacing of metal3 attached to wide metal3) at x = 35 um into
+  both half quads, just inside their vss rails.
+- Cause: the second vss strap across the channel started 35 um into the quad's rail, where the
+  single top puts it on the full quad. In the half quad a metal3 run leaves the rail at
+  35.22 um, so the strap's edge stood 0.22 um from it.
+- Fix: the strap starts 38 um in, still clear of the vb_lo line by more than 1 um.
+- Run: ``signoff run signoff/oshmix_iq_top.toml --only drc``.

@@ -34,25 +34,36 @@ proc straps {first pitch count even_bottom even_top} {
     }
 }
 
+# CELL PARAMETERS
+# A caller such as if_buffer_iq.tcl sets these before it sources this script.
+proc default {name value} {
+    upvar #0 $name variable
+    if {![info exists variable]} {
+        set variable $value
+    }
+}
+default cell_name if_buffer
+default sink_nf 24                      ;# 10 um sink fingers a side
+
 # Start from an empty cell, because loading the last run's cell would also load its devices.
-file delete -force if_buffer.mag
-load if_buffer -silent
+file delete -force $cell_name.mag
+load $cell_name -silent
 box values 0 0 0 0
 
 # FLOORPLAN
 # vss runs along the middle, vdd along the top and bottom edges, both rails 2 um wide for
 # 2.4 mA at the kit's 2.8 mA/um (met1 at 90 C).
+# The sink's finger count sets the cell width.
 set y_mid 16.2
-set cell_right 33.4
 set follower_runner 1.6
 set follower_first 2.08
 set follower_pitch 0.48
 set follower_nf 18
 set sink_first 12.22
 set sink_pitch 0.79
-set sink_nf 24
-set sink_runner 31.78
-set vb_buf_x 32.4
+set sink_runner [grid [expr {$sink_first + $sink_nf * $sink_pitch + 0.6}]]
+set vb_buf_x [grid [expr {$sink_runner + 0.62}]]
+set cell_right [grid [expr {$vb_buf_x + 1.0}]]
 set diffusion_bottom 3.2                ;# offset of both diffusions from the centre line
 set if_bus {1.5 2.3}
 
@@ -147,5 +158,6 @@ pin vdd metal1 1.0 [expr {2.0 * $y_mid - 2.0}] 3.0 [expr {2.0 * $y_mid}] 1
 # SAVE
 select top cell
 writeall force
-gds write if_buffer
+puts "$cell_name bounding box: [lmap value [box values] {magic::i2u $value}] um"
+gds write $cell_name
 quit -noprompt

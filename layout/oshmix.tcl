@@ -6,48 +6,7 @@
 
 # HELPERS
 
-source [file join [file dirname [info script]] common.tcl]
-
-proc via2_at {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc pin {name layer area index} {
-    rect $layer {*}$area
-    label $name c $layer
-    port make $index
-}
-
-proc note {name layer area} {
-    rect $layer {*}$area
-    label $name c $layer
-}
-
-proc box_um {} {
-    return [lmap value [box values] {magic::i2u $value}]
-}
-
-proc centre_x {area} {
-    return [expr {([lindex $area 0] + [lindex $area 2]) / 2.0}]
-}
-
-proc centre_y {area} {
-    return [expr {([lindex $area 1] + [lindex $area 3]) / 2.0}]
-}
-
-# Bounding box and labels of a leaf cell, in its own coordinates.
-proc read_leaf {cell names} {
-    global bounds label
-    load $cell
-    select top cell
-    set bounds($cell) [box_um]
-    foreach name $names {
-        if {[catch {findlabel $name}]} {
-            error "$cell has no label $name"
-        }
-        set label($cell,$name) [box_um]
-    }
-}
+source [file join [file dirname [info script]] top.tcl]
 
 # Instance with its bounding box's lower-left corner at (x, y). Its labels move with it.
 proc place {cell instance x y} {
@@ -67,30 +26,8 @@ proc place {cell instance x y} {
     }
 }
 
-proc edge {cell name side} {
-    global at
-    lassign $at($cell) x0 y0 x1 y1
-    lassign $at($cell,$name) a b c d
-    set found [dict get [dict create left [expr {$a - $x0}] right [expr {$x1 - $c}] \
-        bottom [expr {$b - $y0}] top [expr {$y1 - $d}]] $side]
-    if {abs($found) > 0.01} {
-        error "the $name pin of $cell is not on its $side edge, where the floorplan needs it"
-    }
-}
-
 # LEAF CELLS
-# The leaves are read from their GDS and written back unchanged, since bias.mag and others do
-# not carry their generator cells.
-gds readonly true
-gds noduplicates true
-foreach cell {gm_pair quad if_load if_buffer bias} {
-    gds read $cell.gds
-}
-read_leaf gm_pair {rf_p rf_n tank_p tank_n vb_gm vb_cas vss drain_p drain_n}
-read_leaf quad {tank_p tank_n lo_p lo_n ifc_p ifc_n vb_lo vb_sink vss src_p src_n}
-read_leaf if_load {ifc_p ifc_n vdd}
-read_leaf if_buffer {ifc_p ifc_n if_p if_n vb_buf vdd vss}
-read_leaf bias {vdd vss iref mode_gm mode_quad vb_gm vb_cas vb_lo vb_sink vb_buf}
+read_leaves {gm_pair quad if_load if_buffer bias}
 
 # Start from an empty cell: load would otherwise read the last build's oshmix.mag. A run
 # that stops on an error leaves no GDS behind, because Magic still exits with 0.
@@ -105,18 +42,6 @@ set stack_gap 1.5                       ;# if_buffer to if_load
 set strap_room 8.0                      ;# supply straps left of the bias
 set channel 15.5                        ;# bias top to the bottom of gm_pair
 
-proc height_of {cell} {
-    global bounds
-    return [expr {[lindex $bounds($cell) 3] - [lindex $bounds($cell) 1]}]
-}
-proc own_offset {cell name axis} {
-    global bounds label
-    set index [expr {$axis eq "x" ? 0 : 1}]
-    set area $label($cell,$name)
-    set mid [expr {([lindex $area $index] + [lindex $area [expr {$index + 2}]]) / 2.0}]
-    return [expr {$mid - [lindex $bounds($cell) $index]}]
-}
-
 # The bias sits under gm_pair's vb_gm pin, so that line runs straight up.
 set gm_x 0.0
 set bias_x [expr {$gm_x + [own_offset gm_pair vb_gm x] - [own_offset bias vb_gm x]}]
@@ -128,10 +53,6 @@ set row_y [expr {[height_of bias] + $channel}]
 place bias xbias $bias_x 0
 place gm_pair xgm $gm_x $row_y
 
-# The quad's tank pins are centred on gm_pair's tank buses, so both tank routes are mirrored.
-proc pin_axis {cell a b} {
-    return [expr {([own_offset $cell $a y] + [own_offset $cell $b y]) / 2.0}]
-}
 set quad_x [expr {[lindex $at(gm_pair) 2] + $tank_gap}]
 set quad_y [expr {$row_y + [pin_axis gm_pair tank_p tank_n] - [pin_axis quad tank_p tank_n]}]
 place quad xquad $quad_x $quad_y

@@ -35,11 +35,11 @@ def rf_amplitude(wave, start, stop, rf_hz=RF_HZ):
     return amplitude
 
 
-def gain_db(wave, start, stop, rf_hz=RF_HZ):
-    output = abs(wave.project("vif", IF_HZ, start, stop))
-    if output == 0.0:
-        raise MeasureError(f"{wave.path.name}: no IF tone in {start / NS:g} to {stop / NS:g} ns")
-    return 20.0 * math.log10(output / rf_amplitude(wave, start, stop, rf_hz))
+def gain_db(wave, start, stop, rf_hz=RF_HZ, output="vif"):
+    amplitude = abs(wave.project(output, IF_HZ, start, stop))
+    if amplitude == 0.0:
+        raise MeasureError(f"{wave.path.name}: no IF tone on {output} in {start / NS:g} to {stop / NS:g} ns")
+    return 20.0 * math.log10(amplitude / rf_amplitude(wave, start, stop, rf_hz))
 
 
 def input_power_dbm(wave, start, stop):
@@ -100,8 +100,8 @@ def run(module, add_options, figures, argv=None):
     return 0
 
 
-def power_steps(wave, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0):
-    """Pin input power (dBm) and conversion gain (dB) over the window at the end of each step."""
+def step_windows(wave, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0):
+    """Start and stop of the window at the end of each power step."""
     start, step, window = start_ns * NS, step_ns * NS, window_ns * NS
     if not 0 < window <= step:
         raise MeasureError(f"window of {window_ns:g} ns does not fit a step of {step_ns:g} ns")
@@ -111,8 +111,14 @@ def power_steps(wave, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0):
         raise MeasureError(f"{wave.path.name}: {steps} power steps, at least three are needed")
 
     ends = [start + (k + 1) * step for k in range(steps)]
-    powers = [input_power_dbm(wave, end - window, end) for end in ends]
-    gains = [gain_db(wave, end - window, end) for end in ends]
+    return [(end - window, end) for end in ends]
+
+
+def power_steps(wave, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0, output="vif"):
+    """Pin input power (dBm) and conversion gain (dB) over the window at the end of each step."""
+    windows = step_windows(wave, start_ns, step_ns, steps, window_ns)
+    powers = [input_power_dbm(wave, start, stop) for start, stop in windows]
+    gains = [gain_db(wave, start, stop, output=output) for start, stop in windows]
     return powers, gains
 
 

@@ -13,13 +13,18 @@ def options(parser):
     parser.add_argument("--window-ns", type=float, default=10.0, help="length of each gain window")
     parser.add_argument("--reference-ns", type=float, default=40.0,
                         help="start of the window before the edge that gives the other edge's final gain")
+    parser.add_argument("--outputs", nargs="+", default=["vif"], metavar="COLUMN",
+                        help="IF output columns, each judged on its own (default: %(default)s)")
+    parser.add_argument("--prefix", default="mode",
+                        help="records are PREFIX_up.txt and PREFIX_down.txt (default: %(default)s)")
 
 
-def window_gains(wave, edge, window):
+def window_gains(wave, edge, window, output="vif"):
     count = int((wave.time[-1] - edge + EDGE_TOLERANCE) // window)
     if count < 1:
         raise MeasureError(f"{wave.path.name}: no whole {window / NS:g} ns window after the edge")
-    return [bench.gain_db(wave, edge + j * window, edge + (j + 1) * window) for j in range(count)]
+    return [bench.gain_db(wave, edge + j * window, edge + (j + 1) * window, output=output)
+            for j in range(count)]
 
 
 def settle_ns(wave, gains, final, edge, window, label):
@@ -33,23 +38,36 @@ def settle_ns(wave, gains, final, edge, window, label):
     return (outside[-1] + 1) * window / NS
 
 
-def figures(folder, edge_ns=50.0, window_ns=10.0, reference_ns=40.0):
+def figures(folder, edge_ns=50.0, window_ns=10.0, reference_ns=40.0, outputs=("vif",), prefix="mode"):
     edge, window, reference = edge_ns * NS, window_ns * NS, reference_ns * NS
-    up = bench.load(folder, "mode_up.txt", ["vrf", "vif"])
-    down = bench.load(folder, "mode_down.txt", ["vrf", "vif"])
+    if not outputs:
+        raise MeasureError("no output column to judge")
+    up = bench.load(folder, f"{prefix}_up.txt", ["vrf", *outputs])
+    down = bench.load(folder, f"{prefix}_down.txt", ["vrf", *outputs])
 
-    # FINAL VALUES FROM THE OTHER RECORD
-    final_hl = bench.gain_db(down, reference, reference + window)
-    final_lp = bench.gain_db(up, reference, reference + window)
+    settle_up = {}
+    settle_down = {}
+    for output in outputs:
+        label = f"{output} " if len(outputs) > 1 else ""
 
-    settle_up = settle_ns(up, window_gains(up, edge, window), final_hl, edge, window, "up")
-    settle_down = settle_ns(down, window_gains(down, edge, window), final_lp, edge, window, "down")
+        # FINAL VALUES FROM THE OTHER RECORD
+        final_hl = bench.gain_db(down, reference, reference + window, output=output)
+        final_lp = bench.gain_db(up, reference, reference + window, output=output)
 
-    return {
-        "settle_up_ns": settle_up,
-        "settle_down_ns": settle_down,
-        "settle_ns": max(settle_up, settle_down),
+        settle_up[output] = settle_ns(up, window_gains(up, edge, window, output), final_hl,
+                                      edge, window, f"{label}up")
+        settle_down[output] = settle_ns(down, window_gains(down, edge, window, output), final_lp,
+                                        edge, window, f"{label}down")
+
+    values = {
+        "settle_up_ns": max(settle_up.values()),
+        "settle_down_ns": max(settle_down.values()),
+        "settle_ns": max(*settle_up.values(), *settle_down.values()),
     }
+    if len(outputs) > 1:
+        for output in outputs:
+            values[f"settle_{output}_ns"] = max(settle_up[output], settle_down[output])
+    return values
 
 
 def main(argv=None):

@@ -29,3 +29,27 @@ def mixer_record(path, time, gain, rf_amplitude=0.05, **columns):
     vrf = tone(time, rf_amplitude, RF_HZ, 0.3)
     vif = tone(time, gain * rf_amplitude, IF_HZ, -1.1) + tone(time, 0.02, LO_HZ) + 0.01
     write(path, time, vrf=vrf, vif=vif, **columns)
+
+
+def iq_record(path, time, gain_i, gain_q, phase_error_deg=0.0, lead_deg=90.0, offset_i=0.01, offset_q=-0.004,
+              rf_amplitude=0.05, rf_hz=RF_HZ, **columns):
+    """RF in and I and Q IF out, Q leading I by lead_deg plus phase_error_deg, each output with
+    LO leakage and its own DC level, gains linear (scalar or per sample)."""
+    lead = np.radians(lead_deg + phase_error_deg)
+    vrf = tone(time, rf_amplitude, rf_hz, 0.3)
+    vif_i = tone(time, gain_i * rf_amplitude, IF_HZ, -1.1) + tone(time, 0.02, LO_HZ) + offset_i
+    vif_q = tone(time, gain_q * rf_amplitude, IF_HZ, -1.1 + lead) + tone(time, 0.015, LO_HZ, 1.9) + offset_q
+    write(path, time, vrf=vrf, vif_i=vif_i, vif_q=vif_q, **columns)
+
+
+def rename_column(path, old, new):
+    lines = path.read_text().splitlines(keepends=True)
+    lines[0] = " ".join(new if name == old else name for name in lines[0].split()) + "\n"
+    path.write_text("".join(lines))
+
+
+def garble_row(path, number):
+    """Put a word in place of the last number on a line, counted from 1 with the header."""
+    lines = path.read_text().splitlines()
+    lines[number - 1] = " ".join([*lines[number - 1].split()[:-1], "oops"])
+    path.write_text("\n".join(lines) + "\n")

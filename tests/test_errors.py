@@ -8,7 +8,8 @@ import pytest
 from synthetic import NS, mixer_record, uneven_time
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["conversion", "compression", "offset", "mode", "power", "headroom", "gain_power", "block_currents"]
+BENCHES = ["conversion", "compression", "offset", "mode", "power", "headroom", "gain_power", "block_currents",
+           "iq_conversion", "iq_compression", "iq_offset", "iq_image"]
 
 
 def run(bench, folder, *options, environment=None):

@@ -40,3 +40,55 @@ def test_garbled_post_fails(tmp_path):
 
 def test_missing_run_folder_fails(tmp_path):
     assert figure_table.main([str(tmp_path / "absent"), "tt"]) == 1
+
+
+def test_text_columns(tmp_path):
+    post(tmp_path, "power", "tt", "power_hl_mw = 22.51\npower_lp_mw = 18.44\n")
+    post(tmp_path, "conversion", "tt", "gain_lp_db = 12.54\n")
+    output, failed = figure_table.text(figure_table.collect(tmp_path, ["tt"]), ["tt"])
+    assert failed == 0
+    lines = output.splitlines()
+    assert lines[0].split() == ["figure", "tt"]
+    assert lines[1].split() == ["conversion.gain_lp_db", "12.54"]
+    assert lines[3].split() == ["power.power_lp_mw", "18.44"]
+
+
+def test_text_counts_failed_runs(tmp_path):
+    post(tmp_path, "power", "tt", "power_hl_mw = 22.51\n")
+    (tmp_path / "mode" / "tt").mkdir(parents=True)
+    output, failed = figure_table.text(figure_table.collect(tmp_path, ["tt"]), ["tt"])
+    assert failed == 1
+    assert output.splitlines()[1].split() == ["mode", "run", "failed"]
+    assert figure_table.main(["--text", str(tmp_path), "tt"]) == 1
+
+
+def samples(spec, bench, corner, values):
+    for number, value in enumerate(values, start=1):
+        post(spec, bench, f"{corner}_temp_-40_sample_{number}", f"offset_mv = {value}\n")
+
+
+@pytest.mark.parametrize("values", [[6.5, 2.25, 4.0], [2.25, 4.0, 6.5]])
+def test_samples_give_their_range_either_order(tmp_path, values):
+    samples(tmp_path, "offset", "tt", values)
+    output, failed = figure_table.text(figure_table.collect(tmp_path, ["tt"]), ["tt"])
+    assert failed == 0
+    assert output.splitlines()[1].split() == ["offset.offset_mv", "2.25..6.5", "(3", "samples)"]
+
+
+def test_samples_of_another_corner_are_not_read(tmp_path):
+    samples(tmp_path, "offset", "slow", [3.0])
+    output, failed = figure_table.text(figure_table.collect(tmp_path, ["tt"]), ["tt"])
+    assert failed == 1
+
+
+def test_sample_without_figures_fails_the_corner(tmp_path):
+    samples(tmp_path, "offset", "tt", [3.0, 4.0])
+    (tmp_path / "offset" / "tt_temp_-40_sample_2" / "post.log").write_text("")
+    output, failed = figure_table.text(figure_table.collect(tmp_path, ["tt"]), ["tt"])
+    assert failed == 1
+
+
+def test_garbled_sample_fails(tmp_path):
+    samples(tmp_path, "offset", "tt", [3.0])
+    (tmp_path / "offset" / "tt_temp_-40_sample_1" / "post.log").write_text("offset_mv = 3.0\nerror\n")
+    assert figure_table.main(["--text", str(tmp_path), "tt"]) == 1

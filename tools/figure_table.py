@@ -21,8 +21,39 @@ def read_post(path):
     return figures
 
 
+def read_run(folder):
+    post = folder / "post.log"
+    return read_post(post) if post.is_file() and post.stat().st_size else None
+
+
+def read_samples(bench, corner):
+    """Each figure's values over the mismatch samples of one corner, or None if any run gave none."""
+    pattern = re.compile(rf"^{re.escape(corner)}_(.+_)?sample_\d+$")
+    folders = sorted(folder for folder in bench.iterdir() if folder.is_dir() and pattern.match(folder.name))
+    if not folders:
+        return None
+    values = {}
+    for folder in folders:
+        figures = read_run(folder)
+        if figures is None:
+            return None
+        for name, value in figures.items():
+            values.setdefault(name, []).append(value)
+    return values
+
+
+def cell(value, digits):
+    """One figure, or the range of a figure over mismatch samples."""
+    if isinstance(value, list):
+        if len(value) == 1:
+            return f"{value[0]:.{digits}g}"
+        return f"{min(value):.{digits}g}..{max(value):.{digits}g} ({len(value)} samples)"
+    return f"{value:.{digits}g}"
+
+
 def collect(spec, corners):
-    """Figures by bench, figure name and corner. A run without figures is None."""
+    """Figures by bench, figure name and corner. A run without figures is None, and a bench run
+    over mismatch samples gives each figure's list of values."""
     if not spec.is_dir():
         raise RecordError(f"{spec}: no run folder")
     table = {}
@@ -32,8 +63,10 @@ def collect(spec, corners):
     for bench in benches:
         results = {}
         for corner in corners:
-            post = bench / corner / "post.log"
-            results[corner] = read_post(post) if post.is_file() and post.stat().st_size else None
+            if (bench / corner).is_dir():
+                results[corner] = read_run(bench / corner)
+            else:
+                results[corner] = read_samples(bench, corner)
         names = sorted({name for figures in results.values() if figures for name in figures})
         table[bench.name] = (names, results)
     return table
@@ -53,7 +86,7 @@ def rst(table, corners, digits=4):
                 if figures is None:
                     lines.append("     - run failed")
                 elif name in figures:
-                    lines.append(f"     - {figures[name]:.{digits}g}")
+                    lines.append(f"     - {cell(figures[name], digits)}")
                 else:
                     lines.append("     - not printed")
         if not names:
@@ -62,17 +95,43 @@ def rst(table, corners, digits=4):
     return "\n".join(lines) + "\n", failed
 
 
+def text(table, corners, digits=4):
+    """Plain columns for a terminal: one line a figure, one column a corner."""
+    rows = [("figure", *corners)]
+    failed = 0
+    for bench, (names, results) in table.items():
+        failed += sum(results[corner] is None for corner in corners)
+        if not names:
+            rows.append((bench, *["run failed" for _ in corners]))
+        for name in names:
+            cells = []
+            for corner in corners:
+                figures = results[corner]
+                if figures is None:
+                    cells.append("run failed")
+                elif name in figures:
+                    cells.append(cell(figures[name], digits))
+                else:
+                    cells.append("not printed")
+            rows.append((f"{bench}.{name}", *cells))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines) + "\n", failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="every figure of a signoff sim run, as an RST table")
     parser.add_argument("spec", type=Path, help="the run's spec folder")
     parser.add_argument("corners", nargs="+")
+    parser.add_argument("--text", action="store_true", help="plain columns in place of RST")
     options = parser.parse_args(argv)
+    layout = text if options.text else rst
     try:
-        text, failed = rst(collect(options.spec, options.corners), options.corners)
+        output, failed = layout(collect(options.spec, options.corners), options.corners)
     except RecordError as error:
         print(f"figure_table: error: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(text)
+    sys.stdout.write(output)
     if failed:
         print(f"figure_table: {failed} runs gave no figures", file=sys.stderr)
         return 1

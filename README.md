@@ -20,6 +20,23 @@ reference into every bias voltage and switches the two mode currents.
     [ bias ] --vb_gm, vb_cas-- vb_lo, vb_sink ---- vb_buf
       ^ iref, mode_gm, mode_quad
 
+The I/Q core `oshmix_iq` takes I and Q from one RF input for a receiver that mixes to a low or
+zero IF. It hangs two half quads on the one transconductor's tank nodes, each with its own IF
+load and IF buffer, and shares gm_pair and the bias block with `oshmix`. Each half quad is the
+full quad's bottom switch row with half the sink and one 1 pF coupling unit a side, into a load
+of twice the resistance, so each path keeps the single core's gain, IF common mode and 1 dB
+point. The I/Q buffer's sinks carry 0.9 mA a side where the single core's carry 1.2 mA, to hold
+the supply power under 26 mW.
+
+                              lo_i_p/n
+                                 v
+                         +-->[ quad_half ]--[ if_load_double ]--[ if_buffer_iq ]--> if_i_p/n
+    rf_p/n -->[ gm_pair ]-+ tank_p/n
+                         +-->[ quad_half ]--[ if_load_double ]--[ if_buffer_iq ]--> if_q_p/n
+                                 ^
+                              lo_q_p/n
+    [ bias ] shared: vb_gm and vb_cas to gm_pair, vb_lo and vb_sink to both quads, vb_buf to both buffers
+
 ## Results
 
 The extracted figures below come from one whole `signoff run signoff/oshmix.toml` on the
@@ -59,6 +76,39 @@ recorded in `doc/`. Three crossings are kept as
 rows of `signoff/oshmix_crossings.toml`, which CI runs. What is still open stands in
 `signoff/pending`, which CI prints.
 
+## Results of the I/Q core
+
+The figures below come from one whole `signoff run signoff/oshmix_iq.toml` on 2026-12-24,
+which extracts the drawn I/Q core from its layout (capacitance only) and simulates that netlist
+at every corner. It ended SIGNOFF PASS, with the lo_q swap fault caught. The limits of the rows
+that the specification also sets for `oshmix` are the same, and the image rejection rows are the
+I/Q core's own.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Conversion gain, LP, lower path | at least 4 dB | 13.64 dB | 15.69 dB | 10.88 dB | extracted |
+| Conversion gain, HL, lower path | | 14.27 dB | 16.24 dB | 11.60 dB | extracted |
+| Gain imbalance Q over I, larger mode | | 0.021 dB | 0.050 dB | 0.006 dB | extracted |
+| Q minus I phase, LP / HL | | 90.02 / 90.02 deg | 90.02 / 90.01 deg | 90.01 / 90.02 deg | extracted |
+| Image rejection from the I/Q balance, lower mode | at least 40 dB | 58.2 dB | 50.7 dB | 68.7 dB | extracted |
+| Image rejection, worst of 30 samples at -40 and 85 C, both modes | at least 35 dB | | 43.3 dB | | extracted |
+| Input P1dB, HL, lower path | at least -20 dBm | -12.88 dBm | -14.45 dBm | -11.50 dBm | extracted |
+| IF offset, worst of 30 samples at -40 and 85 C, both paths and modes | at most 30 mV | | 10.38 mV | | extracted |
+| Supply power, HL (coils included) | at most 26 mW | 24.79 mW | 19.15 mW | 28.53 mW | extracted |
+| Supply power, LP | | 20.74 mW | 16.01 mW | 23.91 mW | extracted |
+| Pair current over its mirror ratio | at most 1.10 | 1.003 | 0.938 | 1.080 | extracted |
+| Peak drain-source voltage of pair and cascodes up to P1dB | at most 1.95 V | 1.52 V | 1.27 V | 1.75 V | extracted |
+| Lowest sink drain, HL, up to -20 dBm at the pins | at least 0.15 V | 0.336 V | 0.290 V | 0.341 V | extracted |
+| Lowest quad sink drain, mismatch samples | at least 0.15 V | | 0.362 V | | extracted |
+| Mode settling, worse edge and path | at most 200 ns | | 20 ns | | extracted |
+
+The power limit applies at tt only, and the fast-corner HL power is listed for reference. The
+image rejection is \|I - jQ\|^2 over \|I + jQ\|^2 with I and Q the complex IF amplitudes, and it keeps
+its sign, so a core with its Q LO swapped reads negative. With lo_q lagging lo_i by 90 degrees
+and the RF above the LO, the Q output leads the I output by 90 degrees. The direct image run
+(`make iq-image`) and the I/Q crossings (`make iq-crossings`) are recorded in the datasheet and
+in `doc/crossings.rst`.
+
 ## RF levels
 
 A deck names its RF level as the power at the pins: the differential pin voltage referred to
@@ -91,10 +141,37 @@ one row on a bench that holds the cell alone, and the top has `signoff/oshmix_to
 The tank pins are labelled between gm_pair and the quad, inside the core, because a route to
 the edge would add tank capacitance. The coils must reach them from above.
 
+![Drawn I/Q core](doc/layout/oshmix_iq.png)
+
+The I/Q core is 328.3 um by 295.9 um (97,156 um2), drawn by `layout/oshmix_iq.tcl` from the
+same gm_pair and bias with three I/Q leaves. gm_pair sits on the axis of its tank pins, the I
+path above the axis and the Q path, the same cells mirrored, below it. Each tank bus runs to a
+trunk that climbs to the I quad and drops to the Q quad. The p and n routes of each path add
+up to 108.1 um, and the two paths' p routes differ by 2.5 um, the spacing of gm_pair's tank
+pins (`make layout` prints each route). The channel between the quads carries vb_lo, vb_sink, vb_buf and vss to straps that join
+the facing pins of the I and Q cells. The bias block sits under gm_pair and clear of the Q quad's
+LO pins. The LO ports are labelled on the quads' own pins, lo_i from above and lo_q from below,
+and the IF ports on the right edge.
+
+| I/Q leaf | Area | Drawn by |
+|---|---|---|
+| quad_half | 6,023 um2 | `layout/quad.tcl` with one switch row (`layout/quad_half.tcl`) |
+| if_load_double | 2,052 um2 | `layout/if_load.tcl` with 16.85 um units and 16.6 um ripple MIMs |
+| if_buffer_iq | 929 um2 | `layout/if_buffer.tcl` with 18 sink fingers |
+
+Each I/Q leaf has its own analog configuration, and the I/Q top has
+`signoff/oshmix_iq_top.toml`. The pictures are drawn by `make pictures`.
+
 ## Commands
 
-    make sim     # main job: every bench at the typical corner, printing its figures
+    make sim     # main job: every bench of both cores at tt on the drawn layout, one table each
     make test    # pytest, the layout from source, then signoff run on every configuration
+
+`make sim` builds the layout and runs both cores in two `signoff sim` calls at once, four jobs
+each, so the wait is about the longest bench (mode, about 10 minutes). The mismatch benches
+draw 6 samples at each temperature there, where CI draws 30. At the end it prints one table of
+every figure for each core, with the range over the samples for the mismatch benches, and it
+fails if either run failed. Each run's log and folder are in `build/sim/`.
 
 Both install the Python packages they need (`requirements.txt`) on first use. `.ci/run`
 installs make if it is missing, prints `signoff/pending` and calls `make test`.
@@ -116,6 +193,11 @@ Longer runs stay outside CI, and each prints its figures:
 | `make mode-windows` | gain windows after each mode change, extracted at tt | `doc/datasheet.rst` |
 | `make model-twotone` | the model bench at tt, then the fitted model's two-tone from -40 to 0 dBm | `doc/datasheet.rst` |
 | `make datasheet` | every datasheet target above, with `make tuning` and `make offset300` | `doc/datasheet/` |
+| `make iq-image` | direct image run of the extracted I/Q core at tt, both modes | `doc/datasheet.rst` |
+| `make iq-crossings` | I/Q conversion and compression at the single core's three worst crossings, extracted | `doc/crossings.rst` |
+| `make iq-mismatch` | the 30 samples of the I/Q mismatch rows and their histograms | `doc/datasheet.rst` |
+| `make netlists` | types out the quad, IF load and IF buffer netlists of both cores from their scripts | `cells/` |
+| `make pictures` | the layout pictures of both cores | `doc/layout/` |
 
 Each datasheet target redraws its plot in `doc/datasheet/`.
 
@@ -140,19 +222,41 @@ settings are extra modes and are not characterised.
 | quad sink | 0.6 mA | 1.2 mA |
 | if_buffer | 1.2 mA | 1.2 mA |
 
+## Ports of the I/Q core (`oshmix_iq`)
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.5 to 1.95 V, one supply |
+| rf_p, rf_n | in | RF from the LNA, AC-coupled inside |
+| lo_i_p, lo_i_n | in | I LO, 0 dBm from 100 ohm differential, AC-coupled inside, labelled on the I quad |
+| lo_q_p, lo_q_n | in | Q LO, as lo_i and lagging it by 90 degrees, labelled on the Q quad |
+| tank_p, tank_n | inout | cascode drains, off-core 6 nH coils to vdd, labelled inside the core |
+| if_i_p, if_i_n | out | buffered I output into 1 kohm and 1 pF differential |
+| if_q_p, if_q_n | out | buffered Q output into 1 kohm and 1 pF differential |
+| iref | in | 50 uA reference current into the pin |
+| mode_gm, mode_quad | in | as on `oshmix` |
+
+The modes are those of `oshmix`. The two mixed settings are not characterised on either core.
+
+| Current per side | LP | HL |
+|---|---|---|
+| gm_pair | 3.0 mA | 3.5 mA |
+| each quad_half sink | 0.3 mA | 0.6 mA |
+| each if_buffer_iq | 0.9 mA | 0.9 mA |
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE block a file, and the top `oshmix.sp` that wires them |
-| `layout/` | one Magic Tcl script a cell and the top, with the helpers they share in `common.tcl` |
-| `benches/` | ngspice decks and the application fixture (coils, sources, IF load) |
+| `cells/` | one SPICE block a file and the tops `oshmix.sp` and `oshmix_iq.sp` that wire them. The quad, IF load and IF buffer of both cores are typed out by `quad.py`, `if_load.py` and `if_buffer.py`, the others are hand-written |
+| `layout/` | one Magic Tcl script a cell and each top, with the helpers they share in `common.tcl` and the tops' own in `top.tcl` |
+| `benches/` | ngspice decks, the application circuit shared by both cores (`application.sp`) and each core's fixture (`fixture.sp`, `fixture_iq.sp`) |
 | `measure/` | tone projection and the figures each bench prints, run as the decks' post scripts |
 | `model/` | the Verilog-A model `oshmix.va`, its fit and the model bench |
-| `tests/` | pytest tests of `measure/`, `model/` and `tools/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of `measure/`, `model/` and `tools/`, and the planted faults in `tests/cases/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and corners, and the pending list |
-| `sweeps/` | configurations of the long runs outside CI (crossings, tuning, two-tone, datasheet sweeps) |
-| `tools/` | gm/ID sweep, figure tables, datasheet plots, offset histogram and layout picture |
+| `sweeps/` | configurations of the long runs outside CI (crossings, tuning, two-tone, datasheet sweeps, the I/Q image and crossings) |
+| `tools/` | gm/ID sweep, figure tables, datasheet plots, offset and I/Q mismatch histograms and layout pictures |
 | `doc/` | datasheet, design notes, review table, failure log, and the crossing, tuning, two-tone and offset records |
 
 ## Tools
@@ -186,7 +290,19 @@ time alone.
 | model (two processes) | 359 s | 344 s | 354 s |
 | offset (60 runs, slow only) | | 4,121 s | |
 
-That whole run, with its two planted faults, took 24.6 minutes on 8 cores: 20.6 minutes of
+The I/Q core's whole `signoff run signoff/oshmix_iq.toml` of 2026-12-24 took 19.0 minutes on
+8 cores (101 CPU-minutes), 17.5 of them for its benches and 1.5 for the lo_q fault. Its benches
+took, on the extracted I/Q core:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| iq_conversion | 109 s | 116 s | 109 s |
+| iq_compression | 318 s | 307 s | 301 s |
+| power | 113 s | 102 s | 93 s |
+| iq_mode (slow only) | | 387 s | |
+| iq_offset (60 runs, slow only) | | 3,933 s | |
+
+The single core's whole run, with its two planted faults, took 24.6 minutes on 8 cores: 20.6 minutes of
 benches and 3.9 minutes for the faults. Before the model bench the same run took 12.8 minutes.
 `.ci/run` on a clean clone with an empty HOME, with the layout built from source, every
 configuration and all three planted faults, took 29.6 minutes on 8 cores, and every
