@@ -24,8 +24,8 @@ The I/Q core `oshmix_iq` takes I and Q from one RF input for a receiver that mix
 zero IF. It hangs two half quads on the one transconductor's tank nodes, each with its own IF
 load and IF buffer, and shares gm_pair and the bias block with `oshmix`. Each half quad is the
 full quad's bottom switch row with half the sink and one 1 pF coupling unit a side, into a load
-of twice the resistance, so each path keeps the single core's gain, IF common mode and 1 dB
-point. The I/Q buffer's sinks carry 0.9 mA a side where the single core's carry 1.2 mA, to hold
+of twice the resistance, so each path keeps about the single core's gain, IF common mode and
+1 dB point (13.6 against 12.5 dB of LP gain at tt, both extracted). The I/Q buffer's sinks carry 0.9 mA a side where the single core's carry 1.2 mA, to hold
 the supply power under 26 mW.
 
                               lo_i_p/n
@@ -37,7 +37,7 @@ the supply power under 26 mW.
                               lo_q_p/n
     [ bias ] shared: vb_gm and vb_cas to gm_pair, vb_lo and vb_sink to both quads, vb_buf to both buffers
 
-## Results
+## Results of the single core
 
 The extracted figures below come from one whole `signoff run signoff/oshmix.toml` on the
 committed tree (2026-12-24). signoff extracts the drawn top from its layout (capacitance only)
@@ -304,6 +304,7 @@ took, on the extracted I/Q core:
 
 The single core's whole run, with its two planted faults, took 24.6 minutes on 8 cores: 20.6 minutes of
 benches and 3.9 minutes for the faults. Before the model bench the same run took 12.8 minutes.
-`.ci/run` on a clean clone with an empty HOME, with the layout built from source, every
-configuration and all three planted faults, took 29.6 minutes on 8 cores, and every
-configuration ended SIGNOFF PASS.
+`.ci/run` on a clean clone with an empty HOME, with the layout built from source, the 13
+configurations of both cores and all four planted faults, took 49.0 minutes on 8 cores
+(2,937 s, 2026-12-24), and every configuration ended SIGNOFF PASS. The I/Q core's
+configuration took about 23 minutes of it, and its figures equal those of the whole run above.
