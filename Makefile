@@ -47,7 +47,8 @@ sim: setup layout
 	wait
 	@status=0; for core in oshmix oshmix_iq; do \
 		echo "== $$core at tt ($(SIM_OUT)/$$core.log)"; \
-		$(PYTHON) tools/figure_table.py --text $(SIM_OUT)/$$core/spec tt || status=1; \
+		if [ $$core = oshmix ]; then benches="$(BENCHES)"; else benches="$(IQ_BENCHES)"; fi; \
+		$(PYTHON) tools/figure_table.py --text $(SIM_OUT)/$$core/spec tt --benches $$benches || status=1; \
 		test "$$(cat $(SIM_OUT)/$$core.rc)" = 0 || { echo "signoff sim of $$core failed" >&2; status=1; }; \
 	done; exit $$status
 

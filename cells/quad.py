@@ -13,7 +13,6 @@ SWITCHES = [("pp", "ifc_p", "gate_p", "src_p"), ("pn", "ifc_n", "gate_n", "src_p
             ("np", "ifc_p", "gate_n", "src_n"), ("nn", "ifc_n", "gate_p", "src_n")]
 
 
-
 def netlist(rows):
     name = "quad" if rows == 2 else "quad_half"
     sink_width, sink_fingers = 120 * rows, 12 * rows

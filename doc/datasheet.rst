@@ -682,7 +682,7 @@ Crossings
 at four of the single core's worst crossings. No figure came within 1 dB or 0.05 V of its
 limit, so no crossing row was added. The lowest image rejection of the crossings is 44.5 dB,
 at ff, 1.95 V, 85 C with high resistors and MIMs, and the lowest LP gain 11.43 dB at ff,
-1.5 V, 85 C (``doc/crossings.rst``).
+1.5 V, 85 C (Corner crossings, section I/Q core).
 
 Layout
 ~~~~~~

@@ -183,7 +183,8 @@ The I/Q figures below come from the whole ``signoff run signoff/oshmix_iq.toml``
   on the tank.
 - Load. The doubled load is four 16.85 um units a side (about 520 ohm a side where the single
   load is about 260 ohm), so half the current gives the same drop, 0.309 V at tt in its cell bench
-  against the single load's 0.309 V. Its ripple MIMs are 16.6 um, half the single load's
+  against the single load's 0.309 V (both extracted, ``signoff run`` of each cell's configuration
+  in the clean-clone CI run of 2026-12-24). Its ripple MIMs are 16.6 um, half the single load's
   capacitance, which keeps the ripple pole in place.
 - Current. The design currents at tt and 1.8 V are 3.0 or 3.5 mA a side in the pair, 0.3 or
   0.6 mA a side in each half quad's sink, 0.9 mA a side in each I/Q follower and about
@@ -206,5 +207,6 @@ The I/Q figures below come from the whole ``signoff run signoff/oshmix_iq.toml``
   p routes of the two paths differ by 2.5 um (about 0.2 ohm), the spacing of gm_pair's tank
   pins. The channel's vss line carries both quads' sinks and all four followers, 6 mA at most,
   on 4.5 um of metal1. The extracted paths differ by 0.021 dB in LP gain at tt.
-- CPU. At tt on the extracted core one thread runs iq_conversion in about 1 minute,
-  iq_compression in 5, power in 1, iq_mode in 10 and each iq_offset sample in about 1.
+- CPU. In the whole run, on the extracted core with the eight cores shared, iq_conversion took
+  about 110 s a corner, iq_compression about 310 s, power about 100 s, iq_mode 387 s at slow and
+  each iq_offset sample 66 s on average.

@@ -116,28 +116,7 @@ foreach side {p n} index {7 8} {
 }
 
 # IF NODES
-# One met3 riser a side in the gap joins the quad's output, the buffer's input and the load's
-# bus. p rises next to the quad and n beyond it, so each crosses the other once.
-set quad_right [lindex $at(quad) 2]
-foreach side {p n} offset {1.0 3.0} {
-    set rx0 [expr {$quad_right + $offset}]
-    set rx1 [expr {$rx0 + 1.2}]
-    set low {}
-    set high {}
-    foreach {cell reach} [list quad $rx1 if_buffer 0.25 if_load 1.0] {
-        lassign $at($cell,ifc_$side) x0 y0 x1 y1
-        if {$cell eq "quad"} {
-            rect metal2 $x0 $y0 $reach $y1
-        } else {
-            rect metal2 $rx0 $y0 [expr {$x0 + $reach}] $y1
-        }
-        via via2 $rx0 $y0 $rx1 $y1
-        lappend low $y0
-        lappend high $y1
-    }
-    rect metal3 $rx0 [tcl::mathfunc::min {*}$low] $rx1 [tcl::mathfunc::max {*}$high]
-    puts "oshmix: ifc_$side riser [format %.2f [expr {[tcl::mathfunc::max {*}$high] - [tcl::mathfunc::min {*}$low]}]] um"
-}
+if_risers quad if_buffer if_load "oshmix: ifc_"
 
 # BIAS LINES
 # A line whose pins line up runs straight up on met3. The others take a met2 lane in the

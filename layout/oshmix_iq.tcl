@@ -164,29 +164,8 @@ foreach side {p n} index {9 10} {
 }
 
 # IF NODES
-# One met3 riser a side in the gap joins the quad's output, the buffer's input and the load's
-# bus. p rises next to the quad and n beyond it, so each crosses the other once.
 foreach path {i q} {
-    set quad_right [lindex $at(xquad_$path) 2]
-    foreach side {p n} offset {1.0 3.0} {
-        set rx0 [expr {$quad_right + $offset}]
-        set rx1 [expr {$rx0 + 1.2}]
-        set low {}
-        set high {}
-        foreach {instance reach} [list xquad_$path $rx1 xbuffer_$path 0.25 xload_$path 1.0] {
-            lassign $at($instance,ifc_$side) x0 y0 x1 y1
-            if {[string match xquad_* $instance]} {
-                rect metal2 $x0 $y0 $reach $y1
-            } else {
-                rect metal2 $rx0 $y0 [expr {$x0 + $reach}] $y1
-            }
-            via via2 $rx0 $y0 $rx1 $y1
-            lappend low $y0
-            lappend high $y1
-        }
-        rect metal3 $rx0 [tcl::mathfunc::min {*}$low] $rx1 [tcl::mathfunc::max {*}$high]
-        puts "oshmix_iq: ifc_${path}_$side riser [format %.2f [expr {[tcl::mathfunc::max {*}$high] - [tcl::mathfunc::min {*}$low]}]] um"
-    }
+    if_risers xquad_$path xbuffer_$path xload_$path "oshmix_iq: ifc_${path}_"
 }
 
 # BIAS LINES

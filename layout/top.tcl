@@ -99,3 +99,29 @@ proc edge {instance name side} {
         error "the $name pin of $instance is not on its $side edge, where the floorplan needs it"
     }
 }
+
+# One met3 riser a side in the gap joins the quad's output, the buffer's input and the load's
+# bus. p rises next to the quad and n beyond it, so each crosses the other once.
+proc if_risers {quad buffer load label} {
+    global at
+    set quad_right [lindex $at($quad) 2]
+    foreach side {p n} offset {1.0 3.0} {
+        set rx0 [expr {$quad_right + $offset}]
+        set rx1 [expr {$rx0 + 1.2}]
+        set low {}
+        set high {}
+        foreach {key reach} [list $quad $rx1 $buffer 0.25 $load 1.0] {
+            lassign $at($key,ifc_$side) x0 y0 x1 y1
+            if {$key eq $quad} {
+                rect metal2 $x0 $y0 $reach $y1
+            } else {
+                rect metal2 $rx0 $y0 [expr {$x0 + $reach}] $y1
+            }
+            via via2 $rx0 $y0 $rx1 $y1
+            lappend low $y0
+            lappend high $y1
+        }
+        rect metal3 $rx0 [tcl::mathfunc::min {*}$low] $rx1 [tcl::mathfunc::max {*}$high]
+        puts "$label${side} riser [format %.2f [expr {[tcl::mathfunc::max {*}$high] - [tcl::mathfunc::min {*}$low]}]] um"
+    }
+}

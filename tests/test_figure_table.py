@@ -92,3 +92,25 @@ def test_garbled_sample_fails(tmp_path):
     samples(tmp_path, "offset", "tt", [3.0])
     (tmp_path / "offset" / "tt_temp_-40_sample_1" / "post.log").write_text("offset_mv = 3.0\nerror\n")
     assert figure_table.main(["--text", str(tmp_path), "tt"]) == 1
+
+
+def test_missing_bench_fails(tmp_path):
+    post(tmp_path, "power", "tt", "power_hl_mw = 22.51\n")
+    assert figure_table.main(["--text", str(tmp_path), "tt", "--benches", "power", "mode"]) == 1
+    assert figure_table.main(["--text", str(tmp_path), "tt", "--benches", "power"]) == 0
+
+
+def test_command_bench_figures(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("gain_error_lp_db = 0.16\ngain_lp_db = 12.58\n")
+    output, failed = figure_table.text(figure_table.collect(tmp_path, ["tt"], ["model"]), ["tt"])
+    assert failed == 0
+    assert output.splitlines()[1].split() == ["model.gain_error_lp_db", "0.16"]
+
+
+def test_garbled_command_log_fails(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("gain_lp_db = 12.58\nTraceback (most recent call last):\n")
+    assert figure_table.main(["--text", str(tmp_path), "tt"]) == 1

@@ -22,8 +22,13 @@ def read_post(path):
 
 
 def read_run(folder):
-    post = folder / "post.log"
-    return read_post(post) if post.is_file() and post.stat().st_size else None
+    """Figures of one run: a deck's post script prints them to post.log, a command bench to
+    command.log."""
+    for name in ("post.log", "command.log"):
+        path = folder / name
+        if path.is_file() and path.stat().st_size:
+            return read_post(path)
+    return None
 
 
 def read_samples(bench, corner):
@@ -51,7 +56,7 @@ def cell(value, digits):
     return f"{value:.{digits}g}"
 
 
-def collect(spec, corners):
+def collect(spec, corners, expected=()):
     """Figures by bench, figure name and corner. A run without figures is None, and a bench run
     over mismatch samples gives each figure's list of values."""
     if not spec.is_dir():
@@ -60,6 +65,9 @@ def collect(spec, corners):
     benches = sorted(folder for folder in spec.iterdir() if folder.is_dir())
     if not benches:
         raise RecordError(f"{spec}: no bench runs")
+    missing = sorted(set(expected) - {bench.name for bench in benches})
+    if missing:
+        raise RecordError(f"{spec}: no run of {', '.join(missing)}")
     for bench in benches:
         results = {}
         for corner in corners:
@@ -124,10 +132,12 @@ def main(argv=None):
     parser.add_argument("spec", type=Path, help="the run's spec folder")
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--text", action="store_true", help="plain columns in place of RST")
+    parser.add_argument("--benches", nargs="+", default=[], metavar="BENCH",
+                        help="benches that must have a run folder")
     options = parser.parse_args(argv)
     layout = text if options.text else rst
     try:
-        output, failed = layout(collect(options.spec, options.corners), options.corners)
+        output, failed = layout(collect(options.spec, options.corners, options.benches), options.corners)
     except RecordError as error:
         print(f"figure_table: error: {error}", file=sys.stderr)
         return 1

@@ -24,9 +24,10 @@ The I/Q core `oshmix_iq` takes I and Q from one RF input for a receiver that mix
 zero IF. It hangs two half quads on the one transconductor's tank nodes, each with its own IF
 load and IF buffer, and shares gm_pair and the bias block with `oshmix`. Each half quad is the
 full quad's bottom switch row with half the sink and one 1 pF coupling unit a side, into a load
-of twice the resistance, so each path keeps about the single core's gain, IF common mode and
-1 dB point (13.6 against 12.5 dB of LP gain at tt, both extracted). The I/Q buffer's sinks carry 0.9 mA a side where the single core's carry 1.2 mA, to hold
-the supply power under 26 mW.
+of twice the resistance, so each path keeps about the single core's gain, IF common mode and 1
+dB point (13.6 against 12.5 dB of LP gain at tt, from the two whole runs below, extracted). The
+I/Q buffer's sinks carry 0.9 mA a side where the single core's carry 1.2 mA, to hold the supply
+power under 26 mW.
 
                               lo_i_p/n
                                  v
@@ -64,6 +65,10 @@ MIM) and fast (ff, 1.95 V, 85 C, low resistor and MIM).
 | Model gain against transistors, HL | at most 1 dB | 0.110 dB | 0.182 dB | 0.209 dB | model and extracted | |
 | Model gain, LP | at least 4 dB | 12.58 dB | 14.33 dB | 10.01 dB | model | |
 | IIP3, HL, from the model (stretch, tt only) | at least -8 dBm | -2.86 dBm | -5.00 dBm | -2.20 dBm | model | |
+
+The I/Q core left the single core's netlists and drawn cells as they were, apart from a header
+line in the three netlists now typed out by scripts. `.ci/run` on a clean clone of the tree
+that adds the I/Q core (2026-12-24) gave every extracted row above to the printed digits.
 
 The power limit applies at tt only. The fast-corner HL power is listed for reference. Before
 the RF levels were named at the pins, the headroom bench ran 6 dB hotter than its name, so its
