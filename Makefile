@@ -2,8 +2,10 @@ PYTHON ?= python3
 comma := ,
 space := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion compression offset mode power headroom model
-IQ_BENCHES := iq_conversion iq_compression power iq_offset iq_mode
+BENCHES := conversion compression mode power headroom model
+SAMPLE_BENCHES := offset
+IQ_BENCHES := iq_conversion iq_compression power iq_mode
+IQ_SAMPLE_BENCHES := iq_offset
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAF_CELLS := gm_pair quad if_load if_buffer bias
@@ -32,24 +34,31 @@ netlists:
 	cd cells && $(PYTHON) if_buffer.py --sink-fingers 18 >if_buffer_iq.sp
 
 # MAIN JOB
-# Both cores at once, four jobs each, so the wait is about the longest bench (mode). The
-# mismatch benches draw SIM_SAMPLES samples at each temperature, where CI draws 30. A run
-# that fails still leaves its table, and make stops after both tables are printed.
+# Four signoff sim calls at once, two jobs each, so the wait is about the longest bench (mode):
+# each core's benches without mismatch rows at tt alone (--samples 0), and its mismatch bench
+# with SIM_SAMPLES samples at each temperature, where CI draws 30. Given --samples N, signoff
+# sim runs every bench of the call over N samples, hence the split. A run that fails still
+# leaves its table, and make stops after both tables are printed.
 SIM_OUT := build/sim
 SIM_SAMPLES := 6
 
 sim: setup layout
 	@mkdir -p $(SIM_OUT)
-	@{ signoff sim signoff/oshmix.toml $(BENCHES) --corner tt --samples $(SIM_SAMPLES) -j 4 --out $(SIM_OUT)/oshmix \
-		>$(SIM_OUT)/oshmix.log 2>&1; echo $$? >$(SIM_OUT)/oshmix.rc; } & \
-	{ signoff sim signoff/oshmix_iq.toml $(IQ_BENCHES) --corner tt --samples $(SIM_SAMPLES) -j 4 --out $(SIM_OUT)/oshmix_iq \
-		>$(SIM_OUT)/oshmix_iq.log 2>&1; echo $$? >$(SIM_OUT)/oshmix_iq.rc; } & \
+	@sim() { name=$$1; shift; signoff sim "$$@" --corner tt -j 2 --out $(SIM_OUT)/$$name \
+		>$(SIM_OUT)/$$name.log 2>&1; echo $$? >$(SIM_OUT)/$$name.rc; }; \
+	sim oshmix signoff/oshmix.toml $(BENCHES) --samples 0 & \
+	sim oshmix_samples signoff/oshmix.toml $(SAMPLE_BENCHES) --samples $(SIM_SAMPLES) & \
+	sim oshmix_iq signoff/oshmix_iq.toml $(IQ_BENCHES) --samples 0 & \
+	sim oshmix_iq_samples signoff/oshmix_iq.toml $(IQ_SAMPLE_BENCHES) --samples $(SIM_SAMPLES) & \
 	wait
 	@status=0; for core in oshmix oshmix_iq; do \
-		echo "== $$core at tt ($(SIM_OUT)/$$core.log)"; \
-		if [ $$core = oshmix ]; then benches="$(BENCHES)"; else benches="$(IQ_BENCHES)"; fi; \
-		$(PYTHON) tools/figure_table.py --text $(SIM_OUT)/$$core/spec tt --benches $$benches || status=1; \
-		test "$$(cat $(SIM_OUT)/$$core.rc)" = 0 || { echo "signoff sim of $$core failed" >&2; status=1; }; \
+		echo "== $$core at tt ($(SIM_OUT)/$$core.log, $(SIM_OUT)/$${core}_samples.log)"; \
+		if [ $$core = oshmix ]; then benches="$(BENCHES) $(SAMPLE_BENCHES)"; else benches="$(IQ_BENCHES) $(IQ_SAMPLE_BENCHES)"; fi; \
+		$(PYTHON) tools/figure_table.py --text $(SIM_OUT)/$$core/spec tt --more $(SIM_OUT)/$${core}_samples/spec \
+			--benches $$benches || status=1; \
+		for run in $$core $${core}_samples; do \
+			test "$$(cat $(SIM_OUT)/$$run.rc)" = 0 || { echo "signoff sim $$run failed" >&2; status=1; }; \
+		done; \
 	done; exit $$status
 
 # LAYOUT

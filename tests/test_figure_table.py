@@ -114,3 +114,29 @@ def test_garbled_command_log_fails(tmp_path):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("gain_lp_db = 12.58\nTraceback (most recent call last):\n")
     assert figure_table.main(["--text", str(tmp_path), "tt"]) == 1
+
+
+def test_two_spec_folders_make_one_table(tmp_path):
+    nominal, samples = tmp_path / "nominal", tmp_path / "samples"
+    post(nominal, "power", "tt", "power_hl_mw = 22.51\n")
+    for sample, offset in ((1, "4.5"), (2, "-6.25")):
+        post(samples, "offset", f"tt_temp_85_sample_{sample}", f"offset_mv = {offset}\n")
+    argv = ["--text", str(nominal), "tt", "--more", str(samples), "--benches", "power", "offset"]
+    assert figure_table.main(argv) == 0
+    table = figure_table.collect(nominal, ["tt"], ["power", "offset"], [samples])
+    output, failed = figure_table.text(table, ["tt"])
+    assert failed == 0
+    assert output.splitlines()[1].split() == ["offset.offset_mv", "-6.25..4.5", "(2", "samples)"]
+    assert output.splitlines()[2].split() == ["power.power_hl_mw", "22.51"]
+
+
+def test_bench_in_two_spec_folders_fails(tmp_path):
+    post(tmp_path / "a", "power", "tt", "power_hl_mw = 22.51\n")
+    post(tmp_path / "b", "power", "tt", "power_hl_mw = 11.25\n")
+    with pytest.raises(figure_table.RecordError, match="more than one folder"):
+        figure_table.collect(tmp_path / "a", ["tt"], more=[tmp_path / "b"])
+
+
+def test_missing_further_spec_folder_fails(tmp_path):
+    post(tmp_path / "a", "power", "tt", "power_hl_mw = 22.51\n")
+    assert figure_table.main(["--text", str(tmp_path / "a"), "tt", "--more", str(tmp_path / "absent")]) == 1

@@ -56,16 +56,26 @@ def cell(value, digits):
     return f"{value:.{digits}g}"
 
 
-def collect(spec, corners, expected=()):
+def collect(spec, corners, expected=(), more=()):
     """Figures by bench, figure name and corner. A run without figures is None, and a bench run
-    over mismatch samples gives each figure's list of values."""
-    if not spec.is_dir():
-        raise RecordError(f"{spec}: no run folder")
+    over mismatch samples gives each figure's list of values. The benches of one core may come
+    from more than one signoff sim call: `more` names the further spec folders, and a bench
+    found in two of them is an error."""
+    benches = []
+    for folder in (spec, *more):
+        if not folder.is_dir():
+            raise RecordError(f"{folder}: no run folder")
+        found = sorted(bench for bench in folder.iterdir() if bench.is_dir())
+        if not found:
+            raise RecordError(f"{folder}: no bench runs")
+        benches += found
+    names = [bench.name for bench in benches]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise RecordError(f"{spec}: {', '.join(twice)} run in more than one folder")
+    benches.sort(key=lambda bench: bench.name)
     table = {}
-    benches = sorted(folder for folder in spec.iterdir() if folder.is_dir())
-    if not benches:
-        raise RecordError(f"{spec}: no bench runs")
-    missing = sorted(set(expected) - {bench.name for bench in benches})
+    missing = sorted(set(expected) - set(names))
     if missing:
         raise RecordError(f"{spec}: no run of {', '.join(missing)}")
     for bench in benches:
@@ -134,10 +144,13 @@ def main(argv=None):
     parser.add_argument("--text", action="store_true", help="plain columns in place of RST")
     parser.add_argument("--benches", nargs="+", default=[], metavar="BENCH",
                         help="benches that must have a run folder")
+    parser.add_argument("--more", type=Path, action="append", default=[], metavar="SPEC",
+                        help="a further spec folder of the same core, from another signoff sim call")
     options = parser.parse_args(argv)
     layout = text if options.text else rst
     try:
-        output, failed = layout(collect(options.spec, options.corners, options.benches), options.corners)
+        table = collect(options.spec, options.corners, options.benches, options.more)
+        output, failed = layout(table, options.corners)
     except RecordError as error:
         print(f"figure_table: error: {error}", file=sys.stderr)
         return 1

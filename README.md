@@ -172,11 +172,15 @@ Each I/Q leaf has its own analog configuration, and the I/Q top has
     make sim     # main job: every bench of both cores at tt on the drawn layout, one table each
     make test    # pytest, the layout from source, then signoff run on every configuration
 
-`make sim` builds the layout and runs both cores in two `signoff sim` calls at once, four jobs
-each, so the wait is about the longest bench (mode, about 10 minutes). The mismatch benches
-draw 6 samples at each temperature there, where CI draws 30. At the end it prints one table of
-every figure for each core, with the range over the samples for the mismatch benches, and it
-fails if either run failed. Each run's log and folder are in `build/sim/`.
+`make sim` builds the layout and runs four `signoff sim` calls at once, two jobs each: for each
+core, its benches without mismatch rows at tt alone, and its mismatch bench with 6 samples at
+each temperature, where CI draws 30. The wait is about the longest bench, the I/Q mode bench:
+the whole `make sim` took 10.2 minutes on 8 cores on 2026-12-25. Given `--samples`, `signoff sim`
+runs every bench of its call over the samples, not only the benches whose rows have samples as
+its help says; one call for both kinds of bench took 37 minutes, hence the split. At the end
+`make sim` prints one table of every figure for each core, with the range over the samples for
+the mismatch benches, and it fails if any run failed. Each run's log and folder are in
+`build/sim/`.
 
 Both install the Python packages they need (`requirements.txt`) on first use. `.ci/run`
 installs make if it is missing, prints `signoff/pending` and calls `make test`.
