@@ -26,8 +26,8 @@ Rlo_p lo_src_p lo_p 50
 Rlo_n lo_src_n lo_n 50
 
 * BIAS
-* A sink finger at 50 uA for 1.2 mA of sink current a side, as in the bias block. A switch
-* finger at 30 uA/um on a res_high_po foot of about 0.25 V stands in for the bias block's vb_lo.
+* A sink finger at 50 uA, which every sink finger mirrors as in the bias block (1.2 mA a side
+* in the quad, 0.6 mA in the half quad). A switch finger at 30 uA/um on a res_high_po foot of about 0.25 V stands in for the bias block's vb_lo.
 Isink_ref vdd vb_sink 50u
 XMsink_ref vb_sink vb_sink 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Ilo_ref vdd vb_lo 150u

@@ -7,7 +7,6 @@ from devices import junctions
 FOLLOWER = "sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8"
 
 
-
 def netlist(sink_fingers):
     name = "if_buffer" if sink_fingers == 24 else "if_buffer_iq"
     width = 10 * sink_fingers

@@ -180,24 +180,26 @@ The I/Q figures below come from the whole ``signoff run signoff/oshmix_iq.toml``
   coupling unit a side. Two 1 pF branches, each in series with twice the source impedance, load
   the tank as one 2 pF branch does, so the tank tuning and the per-path gain stay those of the
   single core. The source ripples of the two quads at twice the LO are in antiphase and cancel
-  on the tank.
+  on the tank. The LO coupling capacitors stay at the full quad's 1 pF rather than half, because
+  against half the gate capacitance the gate then sees a little more of the LO.
 - Load. The doubled load is four 16.85 um units a side (about 520 ohm a side where the single
   load is about 260 ohm), so half the current gives the same drop, 0.309 V at tt in its cell bench
   against the single load's 0.309 V (both extracted, ``signoff run`` of each cell's configuration
   in the clean-clone CI run of 2026-12-24). Its ripple MIMs are 16.6 um, half the single load's
   capacitance, which keeps the ripple pole in place.
 - Current. The design currents at tt and 1.8 V are 3.0 or 3.5 mA a side in the pair, 0.3 or
-  0.6 mA a side in each half quad's sink, 0.9 mA a side in each I/Q follower and about
-  0.5 mA in the bias, 11.3 mA in LP and 13.6 mA in HL by hand. The power bench measures
-  20.74 and 24.79 mW, coils included, so HL sits 1.21 mW under the 26 mW limit at tt. The
-  followers' sinks are 18 fingers where the single buffer has 24, so they take 0.9 mA from the
-  unchanged vb_buf and the single core's bias stays as it is.
+  0.6 mA a side in each half quad's sink, 0.9 mA a side in each I/Q follower and 0.46 or
+  0.58 mA in the bias with iref (the single core's block currents, schematic), 11.3 mA in LP
+  and 13.6 mA in HL by hand. The power bench measures 20.74 and 24.79 mW, coils included, so
+  HL sits 1.21 mW under the 26 mW limit at tt. The followers' sinks are 18 fingers where the
+  single buffer has 24, so they take 0.9 mA from the unchanged vb_buf and the single core's
+  bias stays as it is.
 - Buffer headroom. At the slow HL 1 dB point 1 kohm with 1 pF draws about 0.54 mA a side of
   the 0.9 mA. The lowest buffer sink drain up to -20 dBm is 0.290 V at slow, the I/Q core's
   lowest sink margin, against 0.15 V.
 - Balance. The two paths differ by at most 0.05 dB and 0.03 degrees at the three corners, which
   gives 50.7 dB of image rejection at slow and 58.2 dB at tt. Mismatch dominates. Over the 60
-  runs at slow the worst is 43.3 dB against 35 dB, with a median of 51.9 dB. The plan's hand
+  runs at slow the worst is 43.3 dB against 35 dB, with a median of 51.9 dB. A hand
   estimate put the switch timing error near 0.7 ps a switch. We have not split the measured
   spread into its sources.
 - Offset. Each path keeps the single core's offset budget, and the doubled load's units match

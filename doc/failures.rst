@@ -311,3 +311,16 @@ Channel vss strap beside the half quad's inner metal3
   35.22 um, so the strap's edge stood 0.22 um from it.
 - Fix: the strap starts 38 um in, still clear of the vb_lo line by more than 1 um.
 - Run: ``signoff run signoff/oshmix_iq_top.toml --only drc``.
+
+Main job ran every bench over the mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: ``make sim`` took 37 minutes on 8 cores where the longest bench takes about 10, and
+  every bench folder held six sample runs beside its tt run.
+- Cause: given ``--samples 6`` for the offset benches, ``signoff sim`` runs every bench of the
+  call over the samples, although its help says the option applies to the rows that have
+  samples. The table printed the tt runs alone, so the extra runs were not seen there.
+- Fix: each core's benches without mismatch rows run in their own call with ``--samples 0``,
+  and the mismatch bench in a second call with six samples. ``tools/figure_table.py`` reads
+  both run folders into one table. ``make sim`` then took 10.2 minutes.
+- Run: ``make sim`` on 2026-12-24 and again on 2026-12-25.

@@ -25,6 +25,14 @@ proc generate {gencell name args} {
     magic::gencell sky130::$gencell $name {*}$args
 }
 
+# A cell parameter that a calling script may have set before it sourced the cell's script.
+proc default {name value} {
+    upvar #0 $name variable
+    if {![info exists variable]} {
+        set variable $value
+    }
+}
+
 # Generator instance placed by the centre of its bounding box.
 proc centre {name cx cy} {
     select cell $name

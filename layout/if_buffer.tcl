@@ -36,12 +36,6 @@ proc straps {first pitch count even_bottom even_top} {
 
 # CELL PARAMETERS
 # A caller such as if_buffer_iq.tcl sets these before it sources this script.
-proc default {name value} {
-    upvar #0 $name variable
-    if {![info exists variable]} {
-        set variable $value
-    }
-}
 default cell_name if_buffer
 default sink_nf 24                      ;# 10 um sink fingers a side
 

@@ -18,12 +18,6 @@ proc place {name x y} {
 
 # CELL PARAMETERS
 # A caller such as if_load_double.tcl sets these before it sources this script.
-proc default {name value} {
-    upvar #0 $name variable
-    if {![info exists variable]} {
-        set variable $value
-    }
-}
 default cell_name if_load
 default unit_length 7.8                 ;# res_high_po unit, 2.85 um wide
 default ripple_side 23.5                ;# square ripple MIM

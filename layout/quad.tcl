@@ -45,12 +45,6 @@ proc beside {offsets} {
 
 # CELL PARAMETERS
 # A caller such as quad_half.tcl sets these before it sources this script.
-proc default {name value} {
-    upvar #0 $name variable
-    if {![info exists variable]} {
-        set variable $value
-    }
-}
 default cell_name quad
 default switch_rows 2                   ;# 2 for the full quad, 1 for the half quad
 

@@ -66,3 +66,12 @@ def test_missing_runs_fail(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(iq_histogram.RecordError, match="no I/Q mismatch runs"):
         iq_histogram.collect(tmp_path)
+
+
+@pytest.mark.parametrize("offset, rejection", [(45.0, 12.0), (-45.0, 96.0)])
+def test_bins_hold_samples_past_the_limits(tmp_path, offset, rejection):
+    figures, _ = iq_histogram.collect(runs(tmp_path, [(-40, offset, 1.0, rejection, 60.0), (85, 1.0, 1.0, 50.0, 50.0)]))
+    offset_bins, rejection_bins = iq_histogram.bin_edges(figures)
+    assert offset_bins[0] <= -45.0 and offset_bins[-1] >= 45.0
+    assert offset_bins[0] == pytest.approx(-offset_bins[-1])
+    assert rejection_bins[0] <= rejection <= rejection_bins[-1]

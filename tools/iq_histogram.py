@@ -57,29 +57,39 @@ def summary(figures):
 
 # PLOT
 
+def bin_edges(figures):
+    """Offset and rejection bins, widened past the limits so that no sample falls outside."""
+    offsets = np.concatenate([figures[name] for name in OFFSETS])
+    reach = max(OFFSET_LIMIT_MV, float(np.max(np.abs(offsets))))
+    rejection = np.concatenate([figures[name] for name in REJECTION])
+    finite = rejection[np.isfinite(rejection)]
+    if not len(finite):
+        raise RecordError("no finite image rejection to plot")
+    top = max(90.0, float(np.max(finite)) + 5.0)
+    bottom = min(20.0, float(np.min(finite)) - 5.0)
+    return np.linspace(-reach, reach, 61), np.linspace(bottom, top, 36)
+
+
 def plot(figures, temps, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    offset_bins, rejection_bins = bin_edges(figures)
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
-    bins = np.linspace(-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV, 61)
     for name in OFFSETS:
         path, mode = name.split("_")[1:3]
-        left.hist(figures[name], bins=bins, histtype="step", label=f"{path.upper()}, {mode.upper()}")
+        left.hist(figures[name], bins=offset_bins, histtype="step", label=f"{path.upper()}, {mode.upper()}")
     for edge in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
         left.axvline(edge, color="black", linestyle="--", linewidth=0.8)
     left.set_xlabel("differential IF offset (mV)")
     left.set_ylabel("samples")
     left.legend(fontsize=8)
 
-    rejection = np.concatenate([figures[name] for name in REJECTION])
-    top = max(90.0, float(np.max(rejection[np.isfinite(rejection)])) + 5.0)
-    bins = np.linspace(20.0, top, 36)
     for temp in sorted(set(temps)):
         for name in REJECTION:
             mode = name.split("_")[1]
-            right.hist(figures[name][temps == temp], bins=bins, histtype="step",
+            right.hist(figures[name][temps == temp], bins=rejection_bins, histtype="step",
                        label=f"{mode.upper()}, {temp} C")
     right.axvline(REJECTION_LIMIT_DB, color="black", linestyle="--", linewidth=0.8)
     right.set_xlabel("image rejection from I/Q balance (dB)")
@@ -103,7 +113,11 @@ def main(argv=None):
     print(f"{result['samples']} runs: offset worst {result['offset_worst_mv']:.2f} mV, sigma "
           f"{result['offset_sigma_mv']:.2f} mV; image rejection worst {result['irr_worst_db']:.1f} dB, "
           f"median {result['irr_median_db']:.1f} dB")
-    plot(figures, temps, options.output)
+    try:
+        plot(figures, temps, options.output)
+    except RecordError as error:
+        print(f"iq_histogram: error: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -203,7 +203,7 @@ Longer runs stay outside CI, and each prints its figures:
 | `make model-twotone` | the model bench at tt, then the fitted model's two-tone from -40 to 0 dBm | `doc/datasheet.rst` |
 | `make datasheet` | every datasheet target above, with `make tuning` and `make offset300` | `doc/datasheet/` |
 | `make iq-image` | direct image run of the extracted I/Q core at tt, both modes | `doc/datasheet.rst` |
-| `make iq-crossings` | I/Q conversion and compression at the single core's three worst crossings, extracted | `doc/crossings.rst` |
+| `make iq-crossings` | I/Q conversion and compression at four of the single core's worst crossings, extracted | `doc/crossings.rst` |
 | `make iq-mismatch` | the 30 samples of the I/Q mismatch rows and their histograms | `doc/datasheet.rst` |
 | `make netlists` | types out the quad, IF load and IF buffer netlists of both cores from their scripts | `cells/` |
 | `make pictures` | the layout pictures of both cores | `doc/layout/` |
@@ -246,6 +246,7 @@ settings are extra modes and are not characterised.
 | mode_gm, mode_quad | in | as on `oshmix` |
 
 The modes are those of `oshmix`. The two mixed settings are not characterised on either core.
+The currents below are design values at tt and 1.8 V. The power bench measures only the total.
 
 | Current per side | LP | HL |
 |---|---|---|
