@@ -315,7 +315,7 @@ took, on the extracted I/Q core:
 The single core's whole run, with its two planted faults, took 24.6 minutes on 8 cores: 20.6 minutes of
 benches and 3.9 minutes for the faults. Before the model bench the same run took 12.8 minutes.
 `.ci/run` on a clean clone with an empty HOME, with the layout built from source, the 13
-configurations of both cores and all four planted faults, took 50.0 minutes on 8 cores
-(2,999 s, 2026-12-25), and every configuration ended SIGNOFF PASS. The I/Q core's
-configuration took 20.4 minutes of it (1,145 s of benches, 79 s for its fault), and its figures
+configurations of both cores and all four planted faults, took 51.1 minutes on 8 cores
+(3,066 s, 2026-12-25), and every configuration ended SIGNOFF PASS. The I/Q core's
+configuration took 21.5 minutes of it (1,205 s of benches, 83 s for its fault), and its figures
 equal those of the whole run above.
