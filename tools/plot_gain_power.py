@@ -1,18 +1,12 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from datasheet_plot import DATASHEET, SIGNOFF, dress, finish, netlist_source, open_figure, plot_runs
+from measure import bench, gain_power
 
-from datasheet_plot import finish, netlist_source  # noqa: E402
-from figure_table import RecordError  # noqa: E402
-from measure import bench, gain_power  # noqa: E402
-from measure.waveform import MeasureError  # noqa: E402
-
-RUNS = ROOT / "build" / "signoff" / "datasheet.sim.gain_power"
-OUTPUT = ROOT / "doc" / "datasheet" / "gain_power.png"
+RUNS = SIGNOFF / "datasheet.sim.gain_power"
+OUTPUT = DATASHEET / "gain_power.png"
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 LINES = {"lp": "--", "hl": "-"}
@@ -39,14 +33,21 @@ def collect(runs, corners=CORNERS):
     return curves
 
 
+def read(runs):
+    return collect(runs), netlist_source(runs, "*/spec/gain_power/*/cells.spice")
+
+
+def report(curves, source):
+    for (corner, mode), curve in curves.items():
+        print(f"{corner:>4} {mode}: small-signal gain {curve['small_db']:.2f} dB, "
+              f"input P1dB {curve['p1db_dbm']:.2f} dBm")
+    print(f"from the {source}")
+
+
 # PLOT
 
 def plot(curves, source, output):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    figure, axes = open_figure()
     for (corner, mode), curve in curves.items():
         colour = COLOURS.get(corner)
         axes.plot(curve["powers"], curve["gains"], LINES[mode], color=colour, marker=".",
@@ -54,31 +55,15 @@ def plot(curves, source, output):
         axes.plot(curve["p1db_dbm"], curve["small_db"] - 1.0, "o", color=colour,
                   markerfacecolor="none", markersize=9)
     axes.plot([], [], "o", color="black", markerfacecolor="none", label="input P1dB")
-    axes.set_title(f"Conversion gain against RF input power, LO 0 dBm, 2.4 GHz, {source}", fontsize=10)
-    axes.set_xlabel("input power at the pins (dBm)")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, ncol=2)
+    dress(axes, f"Conversion gain against RF input power, LO 0 dBm, 2.4 GHz, {source}",
+          "input power at the pins (dBm)", "conversion gain (dB)",
+          legend={"fontsize": 8, "ncol": 2}, grid={"alpha": 0.3})
     finish(figure, COMMAND, output)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="gain against input power, both modes, three corners")
-    parser.add_argument("--runs", type=Path, default=RUNS, help="folder holding one run folder a corner")
-    parser.add_argument("--output", type=Path, default=OUTPUT)
-    options = parser.parse_args(argv)
-    try:
-        curves = collect(options.runs)
-        source = netlist_source(options.runs, "*/spec/gain_power/*/cells.spice")
-    except (MeasureError, RecordError) as error:
-        print(f"plot_gain_power: error: {error}", file=sys.stderr)
-        return 1
-    for (corner, mode), curve in curves.items():
-        print(f"{corner:>4} {mode}: small-signal gain {curve['small_db']:.2f} dB, "
-              f"input P1dB {curve['p1db_dbm']:.2f} dBm")
-    print(f"from the {source}")
-    plot(curves, source, options.output)
-    return 0
+    return plot_runs(argv, "plot_gain_power", "gain against input power, both modes, three corners", RUNS, OUTPUT,
+                     read, report, plot, runs_help="folder holding one run folder a corner")
 
 
 if __name__ == "__main__":

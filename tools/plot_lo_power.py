@@ -1,17 +1,14 @@
 #!/usr/bin/env python3
-import argparse
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from datasheet_plot import finish, netlist_source
+from datasheet_plot import DATASHEET, SIGNOFF, dress, finish, netlist_source, open_figure, plot_runs
 from figure_table import RecordError, read_post
 
-ROOT = Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build" / "signoff" / "datasheet_lo.sim.gain_lo_low+gain_lo_high" / "spec"
-OUTPUT = ROOT / "doc" / "datasheet" / "lo_power.png"
+RUNS = SIGNOFF / "datasheet_lo.sim.gain_lo_low+gain_lo_high" / "spec"
+OUTPUT = DATASHEET / "lo_power.png"
 COMMAND = "signoff sim sweeps/datasheet_lo.toml gain_lo_low gain_lo_high --corner tt -j 2"
 FIGURE = re.compile(r"^gain_(?P<mode>lp|hl)_(?P<level>m\d+|p\d+|0)_db$")
 LEVELS = list(range(-10, 4))
@@ -49,6 +46,10 @@ def collect(runs, corner="tt"):
     return {mode: np.array([gains[mode][dbm] for dbm in LEVELS]) for mode in MODES}
 
 
+def read(runs):
+    return collect(runs), netlist_source(runs)
+
+
 # FIGURES
 
 def drop_point(levels, gains, drop_db=DROP_DB):
@@ -71,43 +72,29 @@ def summary(gains):
     return rows
 
 
-# PLOT
-
-def plot(gains, source, output):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
-    for mode in MODES:
-        axes.plot(LEVELS, gains[mode], marker="o", markersize=4, label=mode.upper())
-    axes.axvline(0, color="black", linestyle="--", linewidth=0.8, label="nominal LO")
-    axes.set_xlabel("LO available power, 100 ohm differential (dBm)")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_title(f"Gain against LO power, RF -30 dBm at the pins, tt, 1.8 V, 27 C, {source}", fontsize=10)
-    axes.grid(True, linewidth=0.4)
-    axes.legend()
-    finish(figure, COMMAND, output)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="conversion gain against LO power, both modes")
-    parser.add_argument("--runs", type=Path, default=RUNS, help="the run's spec folder")
-    parser.add_argument("--output", type=Path, default=OUTPUT)
-    options = parser.parse_args(argv)
-    try:
-        gains = collect(options.runs)
-        source = netlist_source(options.runs)
-    except RecordError as error:
-        print(f"plot_lo_power: error: {error}", file=sys.stderr)
-        return 1
+def report(gains, source):
     for row in summary(gains):
         drop = "below the sweep" if row["drop_dbm"] is None else f"{row['drop_dbm']:.2f} dBm"
         print(f"{row['mode']}: {row['gain_0dbm_db']:.2f} dB at 0 dBm, flat {row['flat_db']:.2f} dB, "
               f"{DROP_DB:g} dB under flat at {drop}")
     print(f"from the {source}")
-    plot(gains, source, options.output)
-    return 0
+
+
+# PLOT
+
+def plot(gains, source, output):
+    figure, axes = open_figure()
+    for mode in MODES:
+        axes.plot(LEVELS, gains[mode], marker="o", markersize=4, label=mode.upper())
+    axes.axvline(0, color="black", linestyle="--", linewidth=0.8, label="nominal LO")
+    dress(axes, f"Gain against LO power, RF -30 dBm at the pins, tt, 1.8 V, 27 C, {source}",
+          "LO available power, 100 ohm differential (dBm)", "conversion gain (dB)")
+    finish(figure, COMMAND, output)
+
+
+def main(argv=None):
+    return plot_runs(argv, "plot_lo_power", "conversion gain against LO power, both modes", RUNS, OUTPUT,
+                     read, report, plot)
 
 
 if __name__ == "__main__":

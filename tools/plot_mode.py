@@ -1,21 +1,16 @@
 #!/usr/bin/env python3
-import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from datasheet_plot import finish, netlist_source
+from datasheet_plot import DATASHEET, SIGNOFF, finish, netlist_source, open_figure, plot_runs
 from figure_table import RecordError
+from measure import bench, mode
+from measure.bench import NS
+from measure.waveform import EDGE_TOLERANCE, MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from measure import bench, mode  # noqa: E402
-from measure.bench import NS  # noqa: E402
-from measure.waveform import EDGE_TOLERANCE, MeasureError  # noqa: E402
-
-RUNS = ROOT / "build" / "signoff" / "oshmix.sim.mode" / "spec"
-OUTPUT = ROOT / "doc" / "datasheet" / "mode.png"
+RUNS = SIGNOFF / "oshmix.sim.mode" / "spec"
+OUTPUT = DATASHEET / "mode.png"
 COMMAND = "signoff sim signoff/oshmix.toml mode --corner tt"
 CORNER = "tt"
 
@@ -65,14 +60,21 @@ def collect(runs, corner=CORNER, edge_ns=EDGE_NS, window_ns=WINDOW_NS, reference
     return edges
 
 
+def read(runs):
+    return collect(runs), netlist_source(runs)
+
+
+def report(edges, source):
+    print("edge      final gain (dB)  settled after (ns)")
+    for name, edge in edges.items():
+        print(f"{EDGES[name]['label']:8}  {edge['final_db']:15.2f}  {edge['settle_ns']:18g}")
+    print(f"worse edge {max(edge['settle_ns'] for edge in edges.values()):g} ns, from the {source}")
+
+
 # PLOT
 
 def plot(edges, source, output, window_ns=WINDOW_NS):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, panels = plt.subplots(2, 1, sharex=True, sharey=True, figsize=(8, 5), dpi=100)
+    figure, panels = open_figure(2, 1, sharex=True, sharey=True)
     for axes, (name, edge) in zip(panels, edges.items()):
         starts = edge["starts_ns"]
         final = edge["final_db"]
@@ -95,22 +97,8 @@ def plot(edges, source, output, window_ns=WINDOW_NS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="windowed conversion gain after each mode-pin change")
-    parser.add_argument("--runs", type=Path, default=RUNS, help="the run's spec folder")
-    parser.add_argument("--output", type=Path, default=OUTPUT)
-    options = parser.parse_args(argv)
-    try:
-        edges = collect(options.runs)
-        source = netlist_source(options.runs)
-    except RecordError as error:
-        print(f"plot_mode: error: {error}", file=sys.stderr)
-        return 1
-    print("edge      final gain (dB)  settled after (ns)")
-    for name, edge in edges.items():
-        print(f"{EDGES[name]['label']:8}  {edge['final_db']:15.2f}  {edge['settle_ns']:18g}")
-    print(f"worse edge {max(edge['settle_ns'] for edge in edges.values()):g} ns, from the {source}")
-    plot(edges, source, options.output)
-    return 0
+    return plot_runs(argv, "plot_mode", "windowed conversion gain after each mode-pin change", RUNS, OUTPUT,
+                     read, report, plot)
 
 
 if __name__ == "__main__":

@@ -1,21 +1,18 @@
 #!/usr/bin/env python3
-import argparse
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+import numpy as np
 
-from datasheet_plot import finish  # noqa: E402
-from measure import bench, twotone  # noqa: E402
-from measure.bench import NS  # noqa: E402
-from measure.waveform import MeasureError  # noqa: E402
-from model import bench as model_bench  # noqa: E402
+from datasheet_plot import DATASHEET, ROOT, SIGNOFF, dress, fail, finish, open_figure, parse_options
+from measure import bench, twotone
+from measure.bench import NS
+from measure.waveform import MeasureError
+from model import bench as model_bench
 
-RUN = ROOT / "build" / "signoff" / "oshmix.sim.model" / "spec" / "model" / "tt"
+RUN = SIGNOFF / "oshmix.sim.model" / "spec" / "model" / "tt"
 WORK = ROOT / "build" / "model_twotone"
 DECK = ROOT / "benches" / "twotone_sweep.sp"
-OUTPUT = ROOT / "doc" / "datasheet" / "model_twotone.png"
+OUTPUT = DATASHEET / "model_twotone.png"
 LEVELS = (-40, -35, -30, -25, -20, -15, -10, -5, 0)
 REFERENCE = LEVELS.index(-30)
 COMMAND = "python3 tools/plot_model_twotone.py, from the fit of signoff sim signoff/oshmix.toml model --corner tt"
@@ -43,11 +40,6 @@ def run_model(run, work):
 
 
 def plot(rows, output):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    import numpy as np
-
     tone = np.array([row["tone_dbm"] for row in rows])
     fundamental = np.array([row["fundamental_dbm"] for row in rows])
     im3 = np.array([row["im3_dbm"] for row in rows])
@@ -60,32 +52,26 @@ def plot(rows, output):
     line = np.linspace(start, iip3 + 5, 50)
     output_ip3 = fundamental[REFERENCE] + (iip3 - tone[REFERENCE])
 
-    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    figure, axes = open_figure()
     axes.plot(tone, fundamental, "o-", label="IF fundamental")
     axes.plot(tone, im3, "s-", label="IF third-order product")
     axes.plot(line, fundamental[REFERENCE] + (line - tone[REFERENCE]), "--", color="grey", linewidth=1)
     axes.plot(line, im3[REFERENCE] + 3 * (line - tone[REFERENCE]), ":", color="grey", linewidth=1)
     axes.plot([iip3], [output_ip3], "kx", markersize=10)
     axes.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, output_ip3), textcoords="offset points", xytext=(-90, 8))
-    axes.set_xlabel("power of each tone at the pins, referred to 100 ohm (dBm)")
-    axes.set_ylabel("IF output, referred to 100 ohm (dBm)")
-    axes.set_title("Model two-tone, HL, tt, 1.8 V, 27 C, tones at 2400 and 2410 MHz, LO 2300 MHz", fontsize=10)
-    axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower right")
+    dress(axes, "Model two-tone, HL, tt, 1.8 V, 27 C, tones at 2400 and 2410 MHz, LO 2300 MHz",
+          "power of each tone at the pins, referred to 100 ohm (dBm)", "IF output, referred to 100 ohm (dBm)",
+          legend={"loc": "lower right"}, grid={"alpha": 0.3})
     finish(figure, COMMAND, output)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model two-tone levels and the IIP3 plot")
-    parser.add_argument("--run", type=Path, default=RUN, help="model bench run folder at tt")
-    parser.add_argument("--work", type=Path, default=WORK)
-    parser.add_argument("--output", type=Path, default=OUTPUT)
-    options = parser.parse_args(argv)
+    options = parse_options(argv, "model two-tone levels and the IIP3 plot", OUTPUT,
+                            run=(RUN, "model bench run folder at tt"), work=(WORK, None))
     try:
         rows = run_model(options.run, options.work)
     except MeasureError as error:
-        print(f"plot_model_twotone: error: {error}", file=sys.stderr)
-        return 1
+        return fail("plot_model_twotone", error)
     print("| tone (dBm) | fundamental (dBm) | IM3 (dBm) | IIP3 (dBm) |")
     print("|---|---|---|---|")
     for row in rows:
