@@ -15,7 +15,7 @@ set wr_vecnames
 set pfet = msky130_fd_pr__pfet_01v8
 set nfet = msky130_fd_pr__nfet_01v8
 set lvt = msky130_fd_pr__nfet_01v8_lvt
-set legs = ( ref ref_step gm gm_step cas sink sink_step lo lo_step buf inv_gm1 inv_gm2 off_gm inv_quad1 inv_quad2 off_quad )
+set legs = ( ref ref_step gm gm_step cas sink sink_step lo lo_step buf buf_step inv_gm1 inv_gm2 off_gm inv_quad1 inv_quad2 off_quad )
 
 * The first pass is LP and the second HL, because the mode levels are raised at the end of
 * each pass. reset drops the save list, so it is given again after every reset.

@@ -1,15 +1,18 @@
-Oshmix two-tone intermodulation in the high-linearity mode
+Oshmix two-tone intermodulation
 .include cells/oshmix.sp
 .include benches/fixture.sp
 
-.param gm0=1 quad0=1 gm1=1 quad1=1 tsw=1
+* MODE
+* hl = 1 runs the high-linearity mode and hl = 0 the low-power mode (signoff sim --at hl=0).
+.param hl=1
+.param gm0={hl} quad0={hl} gm1={hl} quad1={hl} tsw=1
 
 * RF LEVEL
 * Both tones have the same EMF, so each has this level at the pins. Both levels stay 15 dB or more
 * under the single-tone P1dB, because the peak of two tones is 6 dB above either and the IM3
-* slope climbs past 3.5 by -19 dBm.
-.param tone_dbm = -34
-Venv rf_env 0 {rf_emf(tone_dbm)}
+* slope climbs past 3.5 by -19 dBm. The high level is 6 dB above the low one.
+.param tone_dbm = -34 high = 0
+Venv rf_env 0 {rf_emf(tone_dbm + 6*high)}
 
 .control
 set num_threads=1
@@ -30,7 +33,7 @@ wrdata twotone_low.txt vrf vif
 destroy all
 
 * HIGH LEVEL
-alterparam tone_dbm=-28
+alterparam high=1
 reset
 tran 1p 130n 28n 5p
 let vrf = v(rf_p) - v(rf_n)

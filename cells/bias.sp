@@ -14,10 +14,11 @@ XMp_ref pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=1
 * The step legs hang on a gate line of their own. A step gate swings about 1.2 V when
 * it switches on, and on the shared line that charge starved every leg for about 20 ns.
 XMp_ref_step pgate_step pgate_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-* vb_gm replica, 24 fingers, 100 uA, pair mirror ratio 30 so 3.0 mA
-XMp_gm vb_gm pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=192 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5
-* vb_gm high-linearity step, 4 fingers, 16.7 uA, so 116.7 uA and 3.5 mA
-XMp_gm_step vb_gm gate_gm_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* vb_gm replica, 16 fingers, 66.7 uA, pair mirror ratio 30 so 2.0 mA. LP keeps about 7 dB of
+* gain at fast for 12.5 mW, where 3.0 mA spent 18.4 mW on 10 dB.
+XMp_gm vb_gm pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+* vb_gm high-linearity step, 12 fingers, 50 uA, so 116.7 uA and 3.5 mA
+XMp_gm_step vb_gm gate_gm_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
 * vb_cas generator, 12 fingers, 50 uA
 XMp_cas vb_cas pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
 * vb_sink replica, 6 fingers, 25 uA, sink mirror ratio 24 so 0.6 mA
@@ -28,8 +29,11 @@ XMp_sink_step vb_sink gate_quad_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf
 XMp_lo vb_lo pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=176 nf=22 ad=25.52 as=27.84 pd=182.38 ps=198.96
 * vb_lo high-linearity step, 18 fingers, so 150 uA and 30 uA/um
 XMp_lo_step vb_lo gate_quad_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=144 nf=18 ad=20.88 as=23.2 pd=149.2 ps=165.8
-* vb_buf replica, 12 fingers, 50 uA, follower sink ratio 24 so 1.2 mA
-XMp_buf vb_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+* vb_buf replica, 6 fingers, 25 uA, follower sink ratio 24 so 0.6 mA, twice the LP load current
+* at the LP 1 dB point
+XMp_buf vb_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* vb_buf step on mode_quad, 6 fingers, so 50 uA and 1.2 mA, which carries the load at the HL 1 dB point
+XMp_buf_step vb_buf gate_quad_step vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
 * MODE INPUT GM
 * near-minimum inverters, since the pin is static and drives two small gates
@@ -60,9 +64,11 @@ XMp_off_quad gate_quad_step mode_quad_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 
 * VB_GM REPLICA STACK
 * one 8 um finger of the pair, pair mirror ratio 30
 XMn_pair_rep rep_drain vb_gm vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Four cascode fingers instead of one. The replica cascode sees only about 0.1 V where
-* the real one sees 1 to 1.4 V, and its lower Vgs makes up for the missing DIBL.
-XMn_cas_rep vb_gm vb_cas rep_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* Eight cascode fingers instead of one. The replica cascode sees only about 0.1 V where
+* the real one sees 1 to 1.4 V, and its lower Vgs makes up for the missing DIBL. Four
+* fingers left the LP pair 11% over its ratio at fast, where the 8.3 uA/um pair is more
+* sensitive to its drain voltage than at 12.5 uA/um.
+XMn_cas_rep vb_gm vb_cas rep_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * VB_CAS GENERATOR
 * 4 um cascode copy at 12.5 uA/um

@@ -324,3 +324,32 @@ Main job ran every bench over the mismatch samples
   and the mismatch bench in a second call with six samples. ``tools/figure_table.py`` reads
   both run folders into one table. ``make sim`` then took 10.2 minutes.
 - Run: ``make sim`` on 2026-12-24 and again on 2026-12-25.
+
+Low-power mode failures
+-----------------------
+
+LP pair over its ratio at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: with the LP pair cut from 3.0 to 2.0 mA a side, the pair drew 1.110 times its
+  mirror ratio in LP at fast (I/Q core, extracted) and 1.089 on the single core's schematic,
+  against the own row's 1.10. HL read 1.070 and 1.053.
+- Cause: at 8.3 uA/um the pair sits deeper in moderate inversion, where gm/ID is 14.6 /V at
+  fast against 13.2 /V at 12.5 uA/um, so the few tens of mV between its drain and the replica's
+  move its current further. The four-finger replica cascode had been sized for 12.5 uA/um.
+- Fix: the replica cascode is eight fingers. Its Vgs drops further, so the replica pair's
+  drain rises towards the real pair's. The LP ratio is 1.069 at fast and 0.926 at slow, HL
+  1.027 and 0.918 (extracted, single core).
+- Run: ``signoff sim signoff/oshmix_iq.toml iq_conversion power --corner tt,fast`` and a
+  schematic sweep of the replica cascode over 4, 5, 6 and 8 fingers at tt, slow, fast and two
+  crossings, power bench, 2026-12-25.
+
+Bias channel runs after the mirror change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: ``make layout`` printed "bias: ERROR runs of pgate and mode_quad_on meet" at
+  x = 83.5 um.
+- Cause: the vb_gm leg shrank from 24 to 16 fingers, which put its pgate gate run 0.3 um from
+  the quad pass switch's mode_quad_on run below it.
+- Fix: the mirror legs start 1 um further right.
+- Run: ``make layout``, bias script, 2026-12-25.

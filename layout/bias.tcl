@@ -172,16 +172,20 @@ foreach {name drain gate} {
 } {
     set x [expr {[mos $name sky130_fd_pr__pfet_01v8 1 0.15 1 $x $pmos_top top vdd $drain $gate vdd $vdd_y] + $pgap}]
 }
+# The legs start 1 um further right, so the pgate run of XMp_gm clears the mode_quad_on run
+# of the pass switch below it.
+set x [expr {$x + 1.0}]
 set p_gm $x
 foreach {name nf drain gate} {
-    XMp_gm 24 vb_gm pgate
-    XMp_gm_step 4 vb_gm gate_gm_step
+    XMp_gm 16 vb_gm pgate
+    XMp_gm_step 12 vb_gm gate_gm_step
     XMp_cas 12 vb_cas pgate
     XMp_sink 6 vb_sink pgate
     XMp_sink_step 6 vb_sink gate_quad_step
     XMp_lo 22 vb_lo pgate
     XMp_lo_step 18 vb_lo gate_quad_step
-    XMp_buf 12 vb_buf pgate
+    XMp_buf 6 vb_buf pgate
+    XMp_buf_step 6 vb_buf gate_quad_step
 } {
     set p_start($name) $x
     set x [expr {[mos $name sky130_fd_pr__pfet_01v8 8 1 $nf $x $pmos_top top vdd $drain $gate vdd $vdd_y] + $pgap}]
@@ -211,7 +215,7 @@ foreach {name w source drain gate} {
 # pair and cascode replicas under the vb_gm legs
 set x [expr {max($x, $p_start(XMp_gm))}]
 set x [expr {[mos XMn_pair_rep sky130_fd_pr__nfet_01v8_lvt 8 0.15 1 $x $nmos_y bottom vss rep_drain vb_gm vss $vss_y] + $gap + 0.6}]
-set x [expr {[mos XMn_cas_rep sky130_fd_pr__nfet_01v8_lvt 8 0.15 4 $x $nmos_y bottom rep_drain vb_gm vb_cas vss $vss_y] + $gap}]
+set x [expr {[mos XMn_cas_rep sky130_fd_pr__nfet_01v8_lvt 8 0.15 8 $x $nmos_y bottom rep_drain vb_gm vb_cas vss $vss_y] + $gap}]
 
 # vb_cas generator and its diode foot
 set x [expr {max($x, $p_start(XMp_cas))}]

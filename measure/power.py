@@ -6,19 +6,24 @@ from measure.bench import NS
 
 def options(parser):
     bench.window_option(parser, (30.0, 40.0))
-    parser.add_argument("--pair-lp-ma", type=float, default=3.0, help="LP pair current its mirror ratio sets")
+    parser.add_argument("--pair-lp-ma", type=float, default=2.0, help="LP pair current its mirror ratio sets")
     parser.add_argument("--pair-hl-ma", type=float, default=3.5, help="HL pair current its mirror ratio sets")
 
 
-def figures(folder, window_ns=(30.0, 40.0), pair_lp_ma=3.0, pair_hl_ma=3.5):
+def supply_power(wave, start, stop):
+    """Mean supply power over the window, tank coils included, from the vdd and idd columns."""
+    wave.columns["pdd"] = wave["vdd"] * wave["idd"]
+    return wave.mean("pdd", start, stop)
+
+
+def figures(folder, window_ns=(30.0, 40.0), pair_lp_ma=2.0, pair_hl_ma=3.5):
     start, stop = window_ns[0] * NS, window_ns[1] * NS
     mirror = {"lp": pair_lp_ma * 1e-3, "hl": pair_hl_ma * 1e-3}
     power = {}
     ratio = {}
     for mode in ("lp", "hl"):
         wave = bench.load(folder, f"power_{mode}.txt", ["vdd", "idd", "icoil_p", "icoil_n"])
-        wave.columns["pdd"] = wave["vdd"] * wave["idd"]
-        power[mode] = wave.mean("pdd", start, stop)
+        power[mode] = supply_power(wave, start, stop)
         ratio[mode] = max(wave.mean(side, start, stop) for side in ("icoil_p", "icoil_n")) / mirror[mode]
 
     return {

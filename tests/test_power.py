@@ -14,7 +14,7 @@ def record(path, idd_a, coil_p_a, coil_n_a):
 
 
 def test_power_and_ratio(tmp_path):
-    record(tmp_path / "power_lp.txt", 10e-3, 3.15e-3, 3.0e-3)
+    record(tmp_path / "power_lp.txt", 10e-3, 2.1e-3, 2.0e-3)
     record(tmp_path / "power_hl.txt", 12e-3, 3.5e-3, 3.85e-3)
     figures = power.figures(tmp_path)
     assert figures["power_lp_mw"] == pytest.approx(18.0, abs=0.01)
@@ -25,7 +25,7 @@ def test_power_and_ratio(tmp_path):
 
 
 def test_ratio_lp_larger(tmp_path):
-    record(tmp_path / "power_lp.txt", 10e-3, 3.0e-3, 3.3e-3)
+    record(tmp_path / "power_lp.txt", 10e-3, 2.0e-3, 2.2e-3)
     record(tmp_path / "power_hl.txt", 12e-3, 3.6e-3, 3.5e-3)
     figures = power.figures(tmp_path)
     assert figures["pair_ratio"] == pytest.approx(1.10, abs=1e-3)
