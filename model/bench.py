@@ -16,12 +16,17 @@ from model import fit
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "oshmix.va"
 SWEEP_DECK = ROOT / "benches" / "model_sweep.sp"
+MIXED_DECK = ROOT / "benches" / "model_mixed.sp"
+PAIR_DECK = ROOT / "benches" / "model_pair.sp"
 TWOTONE_DECK = ROOT / "benches" / "twotone.sp"
 CELL_INCLUDE = ".include cells/oshmix.sp"
 FIXTURE_INCLUDE = ".include benches/fixture.sp"
 
 MODES = ("lp", "hl")
 MODE_RUNS = [[f"modes={mode}"] for mode in MODES]
+MIXED = ("hg", "lg")
+MIXED_WINDOW = (30 * NS, 40 * NS)  # one IF period after settling, as the conversion bench
+PAIR_FINGERS = 30  # 8 um fingers a side, the pair deck's device is one
 SWEEP_COLUMNS = ["emf", "vrf", "lo_emf", "vlo", "vif", "vcm", "idd", "icoil_p", "icoil_n", "viref"]
 LO_DOWN_DB = (6, 12)
 LO_HZ = bench.RF_HZ - bench.IF_HZ
@@ -37,9 +42,9 @@ class BenchError(MeasureError):
 # DECKS
 
 def localise(deck, includes, osdi=None):
-    """The deck with its cell include replaced and its fixture include made absolute."""
+    """The deck with its cell include replaced and any fixture include made absolute."""
     lines = deck.splitlines()
-    for needed in (CELL_INCLUDE, FIXTURE_INCLUDE, ".control"):
+    for needed in (CELL_INCLUDE, ".control"):
         if needed not in (line.strip() for line in lines):
             raise BenchError(f"deck has no '{needed}' line")
     result = []
@@ -56,8 +61,8 @@ def localise(deck, includes, osdi=None):
     return "\n".join(result) + "\n"
 
 
-def simulate(deck_path, includes, folder, osdi=None, runs=((),)):
-    """Runs the localised deck once for each list of -D definitions, all at once."""
+def start(deck_path, includes, folder, osdi=None, runs=((),)):
+    """Starts the localised deck once for each list of -D definitions."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / deck_path.name
     deck.write_text(localise(deck_path.read_text(), includes, osdi))
@@ -67,10 +72,14 @@ def simulate(deck_path, includes, folder, osdi=None, runs=((),)):
         log = log.with_suffix(".log")
         command = ["ngspice", "-b", *(f"-D{value}" for value in definitions), deck.name]
         handle = log.open("w")
-        started.append((log, handle, subprocess.Popen(command, cwd=folder, stdout=handle,
-                                                      stderr=subprocess.STDOUT)))
+        started.append((deck, log, handle, subprocess.Popen(command, cwd=folder, stdout=handle,
+                                                            stderr=subprocess.STDOUT)))
+    return started
+
+
+def finish(started):
     problems = []
-    for log, handle, process in started:
+    for deck, log, handle, process in started:
         status = process.wait()
         handle.close()
         text = log.read_text(errors="replace")
@@ -80,6 +89,10 @@ def simulate(deck_path, includes, folder, osdi=None, runs=((),)):
             problems.append(f"ngspice failed on {deck} (exit {status}), see {log}\n{tail}")
     if problems:
         raise BenchError("\n".join(problems))
+
+
+def simulate(deck_path, includes, folder, osdi=None, runs=((),)):
+    finish(start(deck_path, includes, folder, osdi, runs))
 
 
 def model_netlist(folder, card):
@@ -153,6 +166,49 @@ def pin_parameters(wave, schedule):
     }
 
 
+def pair_curve(folder):
+    """Drain current and transconductance of one pair finger over its gate sweep."""
+    path = Path(folder) / "model_pair.txt"
+    if not path.is_file():
+        raise BenchError(f"{path}: file not found")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}")
+    if data.shape[0] < 3 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: expected rows of gate voltage and drain current")
+    gate, current = data.T
+    if np.any(np.diff(gate) <= 0) or np.any(np.diff(current) <= 0):
+        raise BenchError(f"{path.name}: drain current does not rise with the gate voltage")
+    return current, np.gradient(current, gate)
+
+
+def pair_step(curve, lp_current, hl_current):
+    """Pair transconductance at the HL current over that at the LP current, both a side."""
+    current, transconductance = curve
+    finger = np.array([lp_current, hl_current]) / PAIR_FINGERS
+    if np.any(finger < current[0]) or np.any(finger > current[-1]):
+        raise BenchError(f"pair currents {lp_current:.3g} and {hl_current:.3g} A are outside the finger sweep")
+    lp, hl = np.interp(finger, current, transconductance)
+    return hl / lp
+
+
+def mixed_gains(folder):
+    """Conversion gain of each mixed setting over its window."""
+    gains = {}
+    for setting in MIXED:
+        wave = bench.load(folder, f"model_mixed_{setting}.txt", ["vrf", "vif"])
+        gains[setting] = bench.gain_db(wave, *MIXED_WINDOW)
+    return gains
+
+
+def mixed_errors(transistor, model):
+    """Magnitude of model minus transistor gain for each mixed setting and the larger of them."""
+    errors = {f"gain_error_{setting}_db": abs(model[setting] - transistor[setting]) for setting in MIXED}
+    errors["gain_error_mixed_db"] = bench.larger_magnitude(errors.values())
+    return errors
+
+
 def fit_mode(points, lo):
     small = (points[0]["gain_db"] + points[1]["gain_db"]) / 2
     kept = [point for point in points if point["gain_db"] >= small - FIT_SPAN_DB]
@@ -164,7 +220,7 @@ def fit_mode(points, lo):
                         [p["gain_db"] for p in chosen], weights)
 
 
-def model_card(parameters):
+def model_card(parameters, gm_step):
     values = {}
     for mode in MODES:
         for name, value in parameters[mode].items():
@@ -172,6 +228,7 @@ def model_card(parameters):
                 values[f"{name}_{mode}"] = value
     values.update(fit.SHARED)
     values["riref"] = parameters["hl"]["riref"]
+    values["gm_step"] = gm_step
     fields = " ".join(f"{name}={value:.6g}" for name, value in values.items())
     return f".model oshmix_fit oshmix_model {fields}\n"
 
@@ -192,7 +249,10 @@ def conversion_step(points):
 
 def figures(folder, header, netlist, vdd, temp, schedule, window):
     transistor_folder = folder / "transistor"
-    simulate(SWEEP_DECK, [header, netlist], transistor_folder, runs=MODE_RUNS)
+    includes = [header, netlist]
+    finish(start(SWEEP_DECK, includes, transistor_folder, runs=MODE_RUNS)
+           + start(MIXED_DECK, includes, transistor_folder))
+    simulate(PAIR_DECK, includes, transistor_folder)
 
     # FIT EACH MODE
     parameters, transistor = {}, {}
@@ -201,7 +261,12 @@ def figures(folder, header, netlist, vdd, temp, schedule, window):
         transistor[mode] = points
         parameters[mode] = {**fit_mode(points, lo_points(transistor_folder, mode, window)),
                             **pin_parameters(wave, schedule)}
-    card = model_card(parameters)
+
+    # SPLIT OF THE GAIN STEP
+    # mode_gm steps only the pair current, so it takes the pair's own transconductance step,
+    # read off one finger's sweep at the two tank currents that the sweeps measured.
+    gm_step = pair_step(pair_curve(transistor_folder), parameters["lp"]["itank"], parameters["hl"]["itank"])
+    card = model_card(parameters, gm_step)
     (folder / "oshmix_fit.lib").write_text(
         "* Fitted by model/bench.py from the transistor sweeps of this run folder\n" + card)
 
@@ -212,7 +277,8 @@ def figures(folder, header, netlist, vdd, temp, schedule, window):
     supply = model_folder / "supply.sp"
     supply.write_text(f".param vdd={vdd}\n.temp {temp}\n")
     includes = [supply, model_netlist(model_folder, card)]
-    simulate(SWEEP_DECK, includes, model_folder, osdi, runs=MODE_RUNS)
+    finish(start(SWEEP_DECK, includes, model_folder, osdi, runs=MODE_RUNS)
+           + start(MIXED_DECK, includes, model_folder, osdi))
     model = {mode: sweep_points(model_folder, mode, schedule)[1] for mode in MODES}
 
     # MODEL TWO-TONE
@@ -229,6 +295,14 @@ def figures(folder, header, netlist, vdd, temp, schedule, window):
         values[f"fit_rms_{mode}_db"] = parameters[mode]["rms_db"]
     values["iip3_hl_dbm"] = tones["iip3_dbm"]
     values["iip3_hl_cubic_dbm"] = fit.intercept_dbm(parameters["hl"]["a1"], parameters["hl"]["a3"])
+
+    # MIXED SETTINGS
+    transistor_mixed, model_mixed = mixed_gains(transistor_folder), mixed_gains(model_folder)
+    for setting in MIXED:
+        values[f"gain_{setting}_db"] = model_mixed[setting]
+        values[f"gain_{setting}_transistor_db"] = transistor_mixed[setting]
+    values.update(mixed_errors(transistor_mixed, model_mixed))
+    values["gm_step_db"] = 20 * math.log10(gm_step)
     return values
 
 

@@ -32,6 +32,7 @@ module oshmix_model(vdd, vss, rf_p, rf_n, lo_p, lo_n, tank_p, tank_n, if_p, if_n
   parameter real rout = 30.0 from (0:inf);             // ohm, follower output each side
   parameter real riref = 13e3 from (0:inf);            // ohm, iref pin to vss
   parameter real mode_width = 0.05 from (0:inf);       // V, width of the mode-pin threshold
+  parameter real gm_step = 1.0 from (0:inf);           // pair transconductance, HL over LP
 
   real gm_hl, quad_hl;
   real a1, a3, knee, cin, clo, vcm, itank, idd, cload;
@@ -39,13 +40,19 @@ module oshmix_model(vdd, vss, rf_p, rf_n, lo_p, lo_n, tank_p, tank_n, if_p, if_n
 
   analog begin
     // MODE SELECTION
-    // Smooth thresholds at half the supply keep the model continuous, so mixed settings take
-    // the gm parameters from mode_gm and the commutation and output ones from mode_quad.
+    // Smooth thresholds at half the supply keep the model continuous. mode_gm sets the pair
+    // current and mode_quad the currents downstream of it, so each term follows its pin.
     gm_hl = 0.5 * (1.0 + tanh((V(mode_gm, vss) - 0.5 * V(vdd, vss)) / mode_width));
     quad_hl = 0.5 * (1.0 + tanh((V(mode_quad, vss) - 0.5 * V(vdd, vss)) / mode_width));
 
-    a1 = a1_lp + gm_hl * (a1_hl - a1_lp);
-    a3 = a3_lp + gm_hl * (a3_hl - a3_lp);
+    // TRANSCONDUCTANCE BLEND
+    // a1 is the pair's transconductance times the gain of the quad, load and follower path, so
+    // mode_gm takes gm_step of its LP-to-HL ratio and mode_quad the rest. The path scales the
+    // cubic term as well, so a3 / a1 belongs to the pair.
+    a1 = a1_lp * pow(gm_step, gm_hl) * pow(a1_hl / (a1_lp * gm_step), quad_hl);
+    a3 = a1 * (a3_lp / a1_lp + gm_hl * (a3_hl / a1_hl - a3_lp / a1_lp));
+
+    // COMMUTATION, PINS AND SUPPLY
     cin = cin_lp + gm_hl * (cin_hl - cin_lp);
     itank = itank_lp + gm_hl * (itank_hl - itank_lp);
     knee = knee_lp + quad_hl * (knee_hl - knee_lp);
