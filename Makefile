@@ -13,7 +13,7 @@ IQ_LEAF_CELLS := quad_half if_load_double if_buffer_iq
 LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_CELLS) $(IQ_LEAF_CELLS) oshmix oshmix_iq))))
 
 .PHONY: setup netlists sim test pytest signoff gmid layout tuning crossings offset300 \
-	twotone datasheet gain-power lo-power supply block-currents mode-windows model-twotone \
+	twotone twotone-lp datasheet gain-power lo-power supply block-currents mode-windows model-twotone \
 	iq-image iq-crossings iq-mismatch pictures
 
 setup: build/.setup
@@ -173,3 +173,29 @@ twotone: setup layout
 	signoff sim sweeps/twotone.toml twotone --corner tt
 	signoff sim signoff/oshmix.toml model --corner tt
 	$(PYTHON) tools/iip3_table.py | tee build/twotone.txt
+
+# MODE SETTINGS
+# Outside CI. make modes gives the gain at -30 dBm, the input P1dB and the supply power of high
+# gain (mode_gm high, mode_quad low) and low gain (mode_gm low, mode_quad high), both cores, as
+# one table. make mode-edges runs the twelve changes among the four settings at slow and prints
+# each one's settling time.
+.PHONY: modes mode-edges
+
+MODES_OUT := build/signoff/modes
+MODE_EDGES_OUT := build/signoff/mode_edges
+
+modes: setup layout
+	signoff sim sweeps/modes.toml mixed --corner tt,slow,fast -j 3 --out $(MODES_OUT)/oshmix
+	signoff sim sweeps/iq_modes.toml mixed --corner tt -j 1 --out $(MODES_OUT)/oshmix_iq
+	$(PYTHON) tools/figure_table.py --text $(MODES_OUT)/oshmix/spec tt slow fast \
+		--beside oshmix_iq:tt $(MODES_OUT)/oshmix_iq/spec tt
+
+mode-edges: setup layout
+	signoff sim sweeps/modes.toml mode_edges --corner slow --at gm0=0,1 --at quad0=0,1 --at flip=1,2,3 \
+		-j 3 --out $(MODE_EDGES_OUT)
+	$(PYTHON) -m measure.mode_edges --dir $(MODE_EDGES_OUT)/spec/mode_edges --corner slow --limit-ns 200
+
+# The two-tone of the extracted top at tt in LP, at the HL run's tone levels.
+twotone-lp: setup layout
+	signoff sim sweeps/twotone.toml twotone --corner tt --at hl=0 --out build/signoff/twotone_lp
+	cat build/signoff/twotone_lp/spec/twotone/*/post.log

@@ -42,6 +42,19 @@ def iq_record(path, time, gain_i, gain_q, phase_error_deg=0.0, lead_deg=90.0, of
     write(path, time, vrf=vrf, vif_i=vif_i, vif_q=vif_q, **columns)
 
 
+def settling_gain(time, before, after, settle_ns, edge=50 * NS, tau=20 * NS):
+    """Gain that steps from before to after at the edge and then settles exponentially. Its 10 ns
+    window averages cross 0.5 dB midway between the window that ends settle_ns after the edge and
+    the next one (28% clear of the line either side)."""
+    threshold = 0.0576
+    last_out = (settle_ns - 10) * NS
+    window_average = np.exp(-last_out / tau) * tau / (10 * NS) * (1 - np.exp(-10 * NS / tau))
+    deviation = threshold * np.exp(5 * NS / tau) / window_average
+    sign = -1 if after > before else 1
+    settling = after * (1 + sign * deviation * np.exp(-(time - edge) / tau))
+    return np.where(time < edge, before, settling)
+
+
 def rename_column(path, old, new):
     lines = path.read_text().splitlines(keepends=True)
     lines[0] = " ".join(new if name == old else name for name in lines[0].split()) + "\n"

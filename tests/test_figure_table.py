@@ -140,3 +140,31 @@ def test_bench_in_two_spec_folders_fails(tmp_path):
 def test_missing_further_spec_folder_fails(tmp_path):
     post(tmp_path / "a", "power", "tt", "power_hl_mw = 22.51\n")
     assert figure_table.main(["--text", str(tmp_path / "a"), "tt", "--more", str(tmp_path / "absent")]) == 1
+
+
+def test_other_core_beside(tmp_path):
+    single, iq = tmp_path / "single", tmp_path / "iq"
+    post(single, "mixed", "tt", "gain_hg_db = 12.5\n")
+    post(single, "mixed", "slow", "gain_hg_db = 14.25\n")
+    post(iq, "mixed", "tt", "gain_hg_db = 11.75\ngain_vif_i_hg_db = 11.8\n")
+    argv = ["--text", str(single), "tt", "slow", "--beside", "iq_tt", str(iq), "tt"]
+    assert figure_table.main(argv) == 0
+    table = figure_table.beside(figure_table.collect(single, ["tt", "slow"]), "iq_tt", iq, "tt")
+    lines = figure_table.text(table, ["tt", "slow", "iq_tt"])[0].splitlines()
+    assert lines[0].split() == ["figure", "tt", "slow", "iq_tt"]
+    assert lines[1].split() == ["mixed.gain_hg_db", "12.5", "14.25", "11.75"]
+    assert lines[2].split() == ["mixed.gain_vif_i_hg_db", "not", "printed", "not", "printed", "11.8"]
+
+
+def test_other_core_without_the_bench_fails(tmp_path):
+    post(tmp_path / "single", "mixed", "tt", "gain_hg_db = 12.5\n")
+    post(tmp_path / "iq", "iq_mixed", "tt", "gain_hg_db = 11.75\n")
+    argv = ["--text", str(tmp_path / "single"), "tt", "--beside", "iq_tt", str(tmp_path / "iq"), "tt"]
+    assert figure_table.main(argv) == 1
+
+
+def test_failed_run_beside_is_counted(tmp_path):
+    post(tmp_path / "single", "mixed", "tt", "gain_hg_db = 12.5\n")
+    (tmp_path / "iq" / "mixed" / "tt").mkdir(parents=True)
+    argv = ["--text", str(tmp_path / "single"), "tt", "--beside", "iq_tt", str(tmp_path / "iq"), "tt"]
+    assert figure_table.main(argv) == 1

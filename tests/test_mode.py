@@ -3,33 +3,17 @@ import pytest
 
 from measure import mode
 from measure.waveform import MeasureError
-from synthetic import NS, iq_record, mixer_record, rename_column, uneven_time
+from synthetic import NS, iq_record, mixer_record, rename_column, settling_gain, uneven_time
 
 GAIN_LP = 2.0
 GAIN_HL = 2.8
-TAU = 20 * NS
 EDGE = 50 * NS
-
-
-def deviation(settle_ns):
-    """Start of an exponential whose 10 ns window averages cross 0.5 dB midway between
-    the window that ends at settle_ns and the next one (28% clear of the line either side)."""
-    threshold = 0.0576
-    last_out = (settle_ns - 10) * NS
-    window_average = np.exp(-last_out / TAU) * TAU / (10 * NS) * (1 - np.exp(-10 * NS / TAU))
-    return threshold * np.exp(5 * NS / TAU) / window_average
-
-
-def gain(time, before, after, settle_ns, rising):
-    sign = -1 if rising else 1
-    settling = after * (1 + sign * deviation(settle_ns) * np.exp(-(time - EDGE) / TAU))
-    return np.where(time < EDGE, before, settling)
 
 
 def records(folder, settle_up_ns, settle_down_ns, stop_ns=150):
     time = uneven_time(stop_ns * NS, mean_step=4e-12)
-    mixer_record(folder / "mode_up.txt", time, gain(time, GAIN_LP, GAIN_HL, settle_up_ns, True))
-    mixer_record(folder / "mode_down.txt", time, gain(time, GAIN_HL, GAIN_LP, settle_down_ns, False))
+    mixer_record(folder / "mode_up.txt", time, settling_gain(time, GAIN_LP, GAIN_HL, settle_up_ns))
+    mixer_record(folder / "mode_down.txt", time, settling_gain(time, GAIN_HL, GAIN_LP, settle_down_ns))
 
 
 @pytest.mark.parametrize("up, down", [(50, 20), (20, 50)])
@@ -46,7 +30,7 @@ def test_never_settled_fails_whatever_the_length(tmp_path, stop_ns):
     time = uneven_time(stop_ns * NS, mean_step=4e-12)
     # the up edge stays 1.6 dB above its final gain to the end of the record
     mixer_record(tmp_path / "mode_up.txt", time, np.where(time < EDGE, GAIN_LP, GAIN_HL * 1.2))
-    mixer_record(tmp_path / "mode_down.txt", time, gain(time, GAIN_HL, GAIN_LP, 20, False))
+    mixer_record(tmp_path / "mode_down.txt", time, settling_gain(time, GAIN_HL, GAIN_LP, 20))
     with pytest.raises(MeasureError, match="up edge never settled"):
         mode.figures(tmp_path)
 
@@ -62,9 +46,9 @@ def test_never_settled_exits_nonzero(tmp_path, capsys):
 def iq_records(folder, settle_i_ns, settle_q_ns, stop_ns=150):
     """I and Q records whose up edges settle at their own times, down edges at 20 ns."""
     time = uneven_time(stop_ns * NS, mean_step=4e-12)
-    iq_record(folder / "iq_mode_up.txt", time, gain(time, GAIN_LP, GAIN_HL, settle_i_ns, True),
-              gain(time, GAIN_LP, GAIN_HL, settle_q_ns, True))
-    down = gain(time, GAIN_HL, GAIN_LP, 20, False)
+    iq_record(folder / "iq_mode_up.txt", time, settling_gain(time, GAIN_LP, GAIN_HL, settle_i_ns),
+              settling_gain(time, GAIN_LP, GAIN_HL, settle_q_ns))
+    down = settling_gain(time, GAIN_HL, GAIN_LP, 20)
     iq_record(folder / "iq_mode_down.txt", time, down, down)
 
 
@@ -85,9 +69,9 @@ def test_slower_path_either_order(tmp_path, settle_i, settle_q):
 
 def test_unsettled_path_is_named(tmp_path):
     time = uneven_time(90 * NS, mean_step=4e-12)
-    settled = gain(time, GAIN_LP, GAIN_HL, 20, True)
+    settled = settling_gain(time, GAIN_LP, GAIN_HL, 20)
     iq_record(tmp_path / "iq_mode_up.txt", time, settled, np.where(time < EDGE, GAIN_LP, GAIN_HL * 1.2))
-    down = gain(time, GAIN_HL, GAIN_LP, 20, False)
+    down = settling_gain(time, GAIN_HL, GAIN_LP, 20)
     iq_record(tmp_path / "iq_mode_down.txt", time, down, down)
     with pytest.raises(MeasureError, match="vif_q up edge never settled"):
         iq_figures(tmp_path)

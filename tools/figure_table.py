@@ -90,6 +90,21 @@ def collect(spec, corners, expected=(), more=()):
     return table
 
 
+def beside(table, label, spec, corner):
+    """Add another core's runs at one corner as the column label. Its benches must be the
+    table's, under the same names."""
+    if not spec.is_dir():
+        raise RecordError(f"{spec}: no run folder")
+    found = sorted(bench.name for bench in spec.iterdir() if bench.is_dir())
+    if found != sorted(table):
+        raise RecordError(f"{spec}: benches {', '.join(found) or 'none'}, where the table has {', '.join(sorted(table))}")
+    for name, (names, results) in table.items():
+        bench = spec / name
+        results[label] = read_run(bench / corner) if (bench / corner).is_dir() else read_samples(bench, corner)
+        table[name] = (sorted({*names, *(results[label] or {})}), results)
+    return table
+
+
 def rst(table, corners, digits=4):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
     lines += [f"     - {corner}" for corner in corners]
@@ -146,11 +161,15 @@ def main(argv=None):
                         help="benches that must have a run folder")
     parser.add_argument("--more", type=Path, action="append", default=[], metavar="SPEC",
                         help="a further spec folder of the same core, from another signoff sim call")
+    parser.add_argument("--beside", nargs=3, action="append", default=[], metavar=("LABEL", "SPEC", "CORNER"),
+                        help="another core's runs at one corner, as a further column headed LABEL")
     options = parser.parse_args(argv)
     layout = text if options.text else rst
     try:
         table = collect(options.spec, options.corners, options.benches, options.more)
-        output, failed = layout(table, options.corners)
+        for label, spec, corner in options.beside:
+            beside(table, label, Path(spec), corner)
+        output, failed = layout(table, [*options.corners, *(label for label, _, _ in options.beside)])
     except RecordError as error:
         print(f"figure_table: error: {error}", file=sys.stderr)
         return 1
