@@ -7,6 +7,14 @@ shortest benches (conversion, headroom, power and compression) once at every cro
 The crossings live in ``sweeps/crossings.toml``, outside ``signoff/``, so CI does not run
 them. Three of them are kept as rows of ``signoff/oshmix_crossings.toml``, which CI does run.
 
+The single core's tables below were run before the LP currents were cut back from 3.0 to
+2.0 mA a side in the pair and 1.2 to 0.6 mA in the followers, and have not been repeated since.
+The three crossing rows were, in the clean-clone CI run of commit 186f127 on 2026-12-25: LP gain
+7.31 dB at ff_hot_low (now also held by the own 6 dB row), sink margin 0.272 V at
+ss_cold_low_passives_low and drain-source peak 1.68 V at ss_cold_high, all extracted. HL keeps
+its currents. The LP change lowered the LP gain by 2.9 to 3.2 dB at the three sign-off corners
+and at ff_hot_low.
+
 .. list-table::
    :header-rows: 1
 
@@ -533,10 +541,9 @@ I/Q core
 The I/Q core shares gm_pair and the bias with the single core, so we ran its conversion and
 compression benches on the extracted I/Q core at the single core's three worst crossings
 (ff_hot_low for LP gain, ss_cold_low_passives_low for the sink margin, ss_cold_high for the
-drain-source peak) and at ff_hot_high_passives_high, its tightest for the cascode stress. The
-first three are from ``make iq-crossings`` on 2026-12-24, and the fourth from
-``signoff sim sweeps/iq.toml iq_conversion iq_compression --corner ff_hot_high_passives_high``
-on the same tree and day, since added to that target. The corners are in ``sweeps/iq.toml``.
+drain-source peak) and at ff_hot_high_passives_high, its tightest for the cascode stress. All
+four are from ``make iq-crossings`` on 2026-12-25, on the core with the present LP currents. The
+corners are in ``sweeps/iq.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -546,31 +553,34 @@ on the same tree and day, since added to that target. The corners are in ``sweep
      - Worst crossing
      - Whole run, worst corner
    * - LP gain, lower path
-     - at least 4 dB
-     - 11.43 dB (ff_hot_low)
-     - 10.88 dB (fast)
+     - at least 4 dB, own row 6 dB
+     - 8.09 dB (ff_hot_low)
+     - 7.67 dB (fast)
    * - Image rejection from the I/Q balance, lower mode
      - at least 40 dB
-     - 44.5 dB (ff_hot_high_passives_high)
+     - 44.6 dB (ff_hot_high_passives_high)
      - 50.7 dB (slow)
    * - Input P1dB, HL, lower path
      - at least -20 dBm
-     - -14.48 dBm (ss_cold_low_passives_low)
-     - -14.45 dBm (slow)
+     - -14.41 dBm (ss_cold_low_passives_low)
+     - -14.37 dBm (slow)
    * - Peak drain-source voltage, pair and cascodes
      - at most 1.95 V
-     - 1.740 V (ff_hot_high_passives_high)
-     - 1.753 V (fast)
+     - 1.723 V (ff_hot_high_passives_high)
+     - 1.736 V (fast)
    * - Lowest quad or buffer sink drain, HL, up to -20 dBm
      - at least 0.15 V
-     - 0.315 V (ff_hot_low)
-     - 0.290 V (slow)
+     - 0.318 V (ff_hot_low)
+     - 0.291 V (slow)
 
-No crossing came within 1 dB or 0.05 V of its limit, so none is kept as a row. The nearest is
-the image rejection at ff_hot_high_passives_high, 4.5 dB above its limit, where the paths
-differ by 0.10 dB in LP gain and 0.05 degrees in phase against 0.006 dB and 0.015 degrees at
-the fast corner. We have not traced that imbalance to a cell. Every figure of the four runs,
-typed out by ``tools/figure_table.py`` from their run folders:
+The LP gain at ff_hot_low is kept as a row of ``signoff/oshmix_iq_crossings.toml`` beside the
+single core's, for the own 6 dB margin. No other crossing came within 1 dB or 0.05 V of its
+limit. The nearest is the image rejection at ff_hot_high_passives_high, 4.6 dB above its limit,
+where the paths differ by 0.10 dB in LP gain and 0.08 degrees in phase against 0.006 dB and
+0.02 degrees at the fast corner. We have not traced that imbalance to a cell. Before the LP
+change the same crossings gave 11.43 dB of LP gain at ff_hot_low and 44.5 dB of rejection at
+ff_hot_high_passives_high. Every figure of the four runs, typed out by
+``tools/figure_table.py`` from their run folders:
 
 .. list-table::
    :header-rows: 1
@@ -581,127 +591,127 @@ typed out by ``tools/figure_table.py`` from their run folders:
      - ss_cold_high
      - ff_hot_high_passives_high
    * - iq_compression.buffer_sink_margin_v
-     - 0.5173
-     - 0.3835
-     - 0.7257
-     - 0.8692
+     - 0.5194
+     - 0.3846
+     - 0.727
+     - 0.8716
    * - iq_compression.gain_small_i_db
-     - 12
-     - 14.18
-     - 16.06
-     - 13.74
+     - 11.77
+     - 14.08
+     - 15.96
+     - 13.52
    * - iq_compression.gain_small_q_db
-     - 11.95
-     - 14.17
-     - 16.03
-     - 13.63
+     - 11.72
+     - 14.07
+     - 15.94
+     - 13.41
    * - iq_compression.p1db_hl_dbm
-     - -11.25
-     - -14.48
-     - -14.43
-     - -11.43
-   * - iq_compression.p1db_i_dbm
-     - -11.25
-     - -14.48
-     - -14.43
-     - -11.43
-   * - iq_compression.p1db_q_dbm
-     - -11.12
-     - -14.48
+     - -10.94
      - -14.4
-     - -11.14
+     - -14.36
+     - -11.16
+   * - iq_compression.p1db_i_dbm
+     - -10.94
+     - -14.4
+     - -14.36
+     - -11.16
+   * - iq_compression.p1db_q_dbm
+     - -10.79
+     - -14.4
+     - -14.33
+     - -10.84
    * - iq_compression.quad_sink_margin_v
-     - 0.3154
-     - 0.3278
-     - 0.3502
-     - 0.3426
+     - 0.3176
+     - 0.329
+     - 0.3514
+     - 0.3448
    * - iq_compression.sink_margin_v
-     - 0.3154
-     - 0.3278
-     - 0.3502
-     - 0.3426
+     - 0.3176
+     - 0.329
+     - 0.3514
+     - 0.3448
    * - iq_compression.steps_past
      - 3
      - 4
      - 4
      - 3
    * - iq_compression.vds_peak_v
-     - 1.314
-     - 1.297
-     - 1.707
-     - 1.74
+     - 1.298
+     - 1.286
+     - 1.697
+     - 1.723
    * - iq_conversion.gain_i_hl_db
-     - 12
-     - 14.17
-     - 16.05
-     - 13.75
+     - 11.77
+     - 14.07
+     - 15.96
+     - 13.53
    * - iq_conversion.gain_i_lp_db
-     - 11.46
-     - 13.47
-     - 15.43
-     - 13.24
+     - 8.123
+     - 10.45
+     - 12.54
+     - 10.03
    * - iq_conversion.gain_lp_db
-     - 11.43
-     - 13.46
-     - 15.41
-     - 13.14
+     - 8.09
+     - 10.44
+     - 12.52
+     - 9.931
    * - iq_conversion.gain_min_db
-     - 11.43
-     - 13.46
-     - 15.41
-     - 13.14
+     - 8.09
+     - 10.44
+     - 12.52
+     - 9.931
    * - iq_conversion.gain_q_hl_db
-     - 11.98
-     - 14.17
-     - 16.04
-     - 13.7
+     - 11.75
+     - 14.07
+     - 15.95
+     - 13.48
    * - iq_conversion.gain_q_lp_db
-     - 11.43
-     - 13.46
-     - 15.41
-     - 13.14
+     - 8.09
+     - 10.44
+     - 12.52
+     - 9.931
    * - iq_conversion.imbalance_db
-     - 0.033
-     - 0.002473
-     - 0.01445
-     - 0.103
+     - 0.03301
+     - 0.002586
+     - 0.01457
+     - 0.1017
    * - iq_conversion.imbalance_hl_db
-     - -0.01629
-     - -0.001373
-     - -0.007448
-     - -0.05085
+     - -0.01625
+     - -0.001374
+     - -0.007446
+     - -0.0507
    * - iq_conversion.imbalance_lp_db
-     - -0.033
-     - -0.002473
-     - -0.01445
-     - -0.103
+     - -0.03301
+     - -0.002586
+     - -0.01457
+     - -0.1017
    * - iq_conversion.irr_db
-     - 54.36
-     - 75.35
-     - 61.51
-     - 44.52
+     - 54.21
+     - 73.95
+     - 61.26
+     - 44.59
    * - iq_conversion.irr_hl_db
      - 60.31
-     - 77.28
-     - 66.94
-     - 50.66
+     - 77.22
+     - 66.93
+     - 50.68
    * - iq_conversion.irr_lp_db
-     - 54.36
-     - 75.35
-     - 61.51
-     - 44.52
+     - 54.21
+     - 73.95
+     - 61.26
+     - 44.59
    * - iq_conversion.phase_error_deg
-     - 0.02681
-     - 0.01279
-     - 0.0156
-     - 0.04761
+     - 0.04832
+     - 0.01544
+     - 0.02433
+     - 0.08253
    * - iq_conversion.phase_hl_deg
      - 90.03
      - 90.01
      - 90.02
      - 90.02
    * - iq_conversion.phase_lp_deg
-     - 90.03
-     - 90.01
-     - 90.01
      - 90.05
+     - 90.02
+     - 90.02
+     - 90.08

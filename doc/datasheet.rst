@@ -9,25 +9,25 @@ block turns a 50 uA reference into every bias voltage. The only stack between th
 load, one switch and one sink, so the core works from 1.5 V. With the RF at 2.4 GHz and the LO
 at 2.3 GHz the IF is 100 MHz.
 
-- Conversion gain 12.5 dB (LP) and 13.6 dB (HL) at tt, at least 10.0 dB at every corner (whole
+- Conversion gain 9.5 dB (LP) and 13.5 dB (HL) at tt, at least 6.9 dB at every corner (whole
   run, extracted)
-- Input 1 dB compression -12.7 dBm at the pins in HL at tt, -14.1 dBm at the worst corner (whole
+- Input 1 dB compression -12.6 dBm at the pins in HL at tt, -14.0 dBm at the worst corner (whole
   run, extracted)
-- IIP3 -2.9 dBm at the pins in HL at tt (``make twotone``, extracted, and the whole run's model)
-- Supply 1.5 to 1.95 V, 18.4 mW (LP) and 22.5 mW (HL) at 1.8 V, coils included (whole run,
+- IIP3 -2.8 dBm at the pins in HL at tt (``make twotone``, extracted, and the whole run's model)
+- Supply 1.5 to 1.95 V, 12.4 mW (LP) and 22.2 mW (HL) at 1.8 V, coils included (whole run,
   extracted)
-- Two static mode pins, no trim
+- Two static mode pins for four settings, no trim
 - Drawn core 313.1 um by 215.3 um (67,415 um2, ``make layout``)
 - I/Q core ``oshmix_iq`` on the same transconductor: 13.6 dB (LP) and 14.3 dB (HL) at tt, image
   rejection from the I/Q balance 58.2 dB at tt and 43.3 dB worst of 60 mismatch runs, 24.8 mW in
   HL at tt (I/Q whole run, extracted)
 
 Every figure below names its run and says whether it comes from the extracted layout of the
-drawn core, the schematic netlists or the Verilog-A model. Runs named "whole run" are one
-``signoff run signoff/oshmix.toml`` on 2026-12-24 of the tree that adds this datasheet, which
-extracts the drawn top from ``build/layout/oshmix.gds`` and simulates that netlist at every
-corner. It ended SIGNOFF PASS, with both planted faults caught. The crossing rows come from
-``signoff run signoff/oshmix_crossings.toml`` of the same tree and day.
+drawn core, the schematic netlists or the Verilog-A model. Runs named "whole run" are the
+``signoff run signoff/oshmix.toml`` of ``.ci/run`` on a clean clone of commit 186f127 on
+2026-12-25, which extracts the drawn top from ``build/layout/oshmix.gds`` and simulates that
+netlist at every corner. It ended SIGNOFF PASS, with both planted faults caught. The crossing
+rows come from ``signoff run signoff/oshmix_crossings.toml`` of the same run.
 
 Ports
 -----
@@ -67,52 +67,181 @@ tank capacitance, so the coils must reach them from above.
 Modes
 -----
 
+The two static mode pins give four settings. mode_gm steps the pair current, and mode_quad
+steps the quad sinks, the LO bias and the followers. LP is the waiting mode and spends least,
+HL holds the best compression at full gain, high gain (HG) puts the HL pair on the LP quad for
+the most gain at the least added power, and low gain (LG) puts the LP pair on the HL quad for
+the latest compression, for strong signals.
+
 .. list-table::
    :header-rows: 1
 
    * - mode_gm
      - mode_quad
-     - Mode
+     - Setting
      - Pair, a side
      - Quad sink, a side
      - Follower, a side
-     - Supply power, tt, 1.8 V (whole run, extracted)
+     - Gain, tt
+     - Input P1dB, tt
+     - Supply power, tt
    * - 0
      - 0
      - low power (LP)
-     - 3.0 mA
+     - 2.0 mA
      - 0.6 mA
+     - 0.6 mA
+     - 9.55 dB
+     - -14.34 dBm
+     - 12.36 mW
+   * - 1
+     - 0
+     - high gain (HG)
+     - 3.5 mA
+     - 0.6 mA
+     - 0.6 mA
+     - 12.72 dB
+     - -17.69 dBm
+     - 17.55 mW
+   * - 0
+     - 1
+     - low gain (LG)
+     - 2.0 mA
      - 1.2 mA
-     - 18.44 mW
+     - 1.2 mA
+     - 10.26 dB
+     - -8.86 dBm
+     - 16.99 mW
    * - 1
      - 1
      - high linearity (HL)
      - 3.5 mA
      - 1.2 mA
      - 1.2 mA
-     - 22.51 mW
-   * - 1
-     - 0
-     - mixed
-     - 3.5 mA
-     - 0.6 mA
-     - 1.2 mA
-     - not measured
-   * - 0
-     - 1
-     - mixed
-     - 3.0 mA
-     - 1.2 mA
-     - 1.2 mA
-     - not measured
+     - 13.47 dB
+     - -12.56 dBm
+     - 22.18 mW
 
-The currents a side are the values the mirror ratios set. ``make block-currents`` (schematic, tt)
-measures 3.01 and 3.49 mA a side in the pair, 0.61 and 1.22 mA in each quad sink, and 1.28 and
-1.26 mA in each follower. mode_gm switches the pair's bias step and mode_quad switches the steps
-of the quad sink and the LO bias. The two mixed settings are not characterised on the transistors. The model covers them
-by taking its transconductance terms from mode_gm and its commutation, output and supply terms
-from mode_quad. After a change between LP and HL the gain settles within 0.5 dB in at most
-40 ns (whole run, extracted, slow corner).
+The currents a side are the values the mirror ratios set. The figures are extracted, at tt and
+1.8 V, with the gain at -30 dBm and P1dB and power at the pins and coils included as in the
+sign-off benches. LP and HL gain and power are from the whole run, their P1dB from
+``make gain-power``, and HG and LG from ``make modes`` (``sweeps/modes.toml``, a gain sweep
+after a power window in each mixed setting), all on 2026-12-25. The three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted
+     - tt
+     - slow
+     - fast
+     - Run
+   * - Gain, LP
+     - 9.55 dB
+     - 11.44 dB
+     - 6.97 dB
+     - whole run
+   * - Gain, HG
+     - 12.72 dB
+     - 14.56 dB
+     - 10.02 dB
+     - ``make modes``
+   * - Gain, LG
+     - 10.26 dB
+     - 12.14 dB
+     - 7.77 dB
+     - ``make modes``
+   * - Gain, HL
+     - 13.47 dB
+     - 15.29 dB
+     - 10.88 dB
+     - whole run
+   * - Input P1dB, LP
+     - -14.34 dBm
+     - -15.47 dBm
+     - -13.13 dBm
+     - ``make gain-power``
+   * - Input P1dB, HG
+     - -17.69 dBm
+     - -18.88 dBm
+     - -16.30 dBm
+     - ``make modes``
+   * - Input P1dB, LG
+     - -8.86 dBm
+     - -10.32 dBm
+     - -7.67 dBm
+     - ``make modes``
+   * - Input P1dB, HL
+     - -12.56 dBm
+     - -13.99 dBm
+     - -11.10 dBm
+     - whole run
+   * - Supply power, LP
+     - 12.36 mW
+     - 9.58 mW
+     - 14.23 mW
+     - whole run
+   * - Supply power, HG
+     - 17.55 mW
+     - 13.73 mW
+     - 20.01 mW
+     - ``make modes``
+   * - Supply power, LG
+     - 16.99 mW
+     - 13.11 mW
+     - 19.54 mW
+     - ``make modes``
+   * - Supply power, HL
+     - 22.18 mW
+     - 17.26 mW
+     - 25.31 mW
+     - whole run
+
+``make block-currents`` (schematic, tt) measures 1.98 and 3.40 mA a side in the pair, 0.61 and
+1.22 mA in each quad sink, and 0.64 and 1.26 mA in each follower.
+
+Before the LP currents were cut back, LP drew 18.44 mW at tt with 3.0 mA a side in the pair and
+1.2 mA in the followers, for 12.54 dB of gain, -16.83 dBm of input P1dB and -6.07 dBm of IIP3
+(tones of -34 dBm). It now gives 9.55 dB, -14.34 dBm and -3.43 dBm for 12.36 mW (extracted, tt,
+``make gain-power`` and ``make twotone-lp``, 2026-12-25, ``doc/twotone.rst``). The smaller
+pair drives less RF current into the unchanged quad sinks, so LP gives up 3 dB of gain and
+gains 2.5 dB of compression and 2.6 dB of intercept.
+
+A change of mode setting settles within 0.5 dB, in 10 ns windows, in the times below
+(``make mode-edges``, extracted, slow, 2026-12-25, 27 CPU minutes). The LP and HL edges are
+the sign-off row at every corner, 90 ns at worst (whole run, slow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - From, to
+     - LP
+     - HG
+     - LG
+     - HL
+   * - LP
+     -
+     - 70 ns
+     - 20 ns
+     - 90 ns
+   * - HG
+     - 80 ns
+     -
+     - 80 ns
+     - 50 ns
+   * - LG
+     - 10 ns
+     - 70 ns
+     -
+     - 70 ns
+   * - HL
+     - 80 ns
+     - 10 ns
+     - 80 ns
+     -
+
+The mixed settings are characterised by those runs and hold no sign-off row of their own except
+the model's agreement (below).
 
 Operating conditions
 --------------------
@@ -127,7 +256,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - RF
-     - 2.4 GHz, the tanks peak at 2395 MHz (LP) and 2421 MHz (HL) at tt (``make tuning``, extracted)
+     - 2.4 GHz, the tanks peak at 2393 MHz (LP) and 2421 MHz (HL) at tt (``make tuning``, extracted)
    * - LO
      - 2.3 GHz, 0 dBm available from 100 ohm differential (0.894 V EMF), about 0.45 V peak a gate
    * - Reference current
@@ -187,109 +316,133 @@ of process, supply and temperature found by ``make crossings`` (``doc/crossings.
      - Source
    * - Conversion gain, lower mode, tt (function_tt)
      - at least 4 dB
-     - 12.54 dB
+     - 9.55 dB
      - tt
      - whole run
      - extracted
    * - Conversion gain, lower mode (function)
      - at least 4 dB
-     - 10.00 dB
+     - 6.97 dB
      - fast
      - whole run
      - extracted
    * - Conversion gain, LP (gain_lp)
      - at least 4 dB
-     - 10.00 dB
+     - 6.97 dB
+     - fast
+     - whole run
+     - extracted
+   * - Conversion gain, LP, own margin (gain_lp_margin)
+     - at least 6 dB
+     - 6.97 dB
      - fast
      - whole run
      - extracted
    * - Input P1dB, HL (p1db_hl)
      - at least -20 dBm at the pins
-     - -14.13 dBm (-19.6 dBm available)
+     - -13.99 dBm (-19.5 dBm available)
      - slow
      - whole run
      - extracted
    * - IF offset, 30 samples, -40 and 85 C, both modes (offset)
      - at most 30 mV
-     - 6.30 mV
+     - 3.78 mV
      - slow
      - whole run
      - extracted
    * - Mode settling, worse edge (mode_settling)
      - at most 200 ns
-     - 40 ns
+     - 90 ns
      - slow
      - whole run
      - extracted
    * - Supply power, HL (power_hl)
      - at most 26 mW
-     - 22.51 mW
+     - 22.18 mW
+     - tt
+     - whole run
+     - extracted
+   * - Supply power, LP (power_lp)
+     - at most 13 mW
+     - 12.36 mW
      - tt
      - whole run
      - extracted
    * - Model gain against transistors, LP (model_gain_lp)
      - at most 1 dB
-     - 0.159 dB
+     - 0.180 dB
      - tt
      - whole run
      - model and extracted
    * - Model gain against transistors, HL (model_gain_hl)
      - at most 1 dB
-     - 0.209 dB
+     - 0.201 dB
+     - fast
+     - whole run
+     - model and extracted
+   * - Model gain against transistors, HG and LG (model_gain_mixed)
+     - at most 1 dB
+     - 0.261 dB
      - fast
      - whole run
      - model and extracted
    * - IIP3, HL, stretch (iip3_hl)
      - at least -8 dBm at the pins
-     - -2.86 dBm (-8.4 dBm available)
+     - -2.60 dBm (-8.1 dBm available)
      - tt
      - whole run
      - model
    * - Pair current over its mirror ratio (pair_ratio)
      - at most 1.10
-     - 1.080
+     - 1.069
      - fast
      - whole run
      - extracted
    * - Lowest sink drain, LO on, -20 dBm in HL (sink_margin)
      - at least 0.15 V
-     - 0.273 V
+     - 0.274 V
      - slow
      - whole run
      - extracted
    * - Lowest quad sink drain, offset samples (sink_margin_mismatch)
      - at least 0.15 V
-     - 0.341 V
+     - 0.337 V
      - slow
      - whole run
      - extracted
    * - Peak drain-source voltage, pair and cascodes (vds_peak)
      - at most 1.95 V
-     - 1.89 V
+     - 1.87 V
      - fast
      - whole run
      - extracted
    * - Model gain, LP (model_gain_floor)
      - at least 4 dB
-     - 10.01 dB
+     - 6.98 dB
      - fast
      - whole run
      - model
    * - Conversion gain, LP, crossing (gain_lp)
      - at least 4 dB
-     - 10.47 dB
+     - 7.31 dB
+     - ff, 1.5 V, 85 C
+     - ``signoff run signoff/oshmix_crossings.toml``
+     - extracted
+   * - Conversion gain, LP, own margin, crossing (gain_lp_margin)
+     - at least 6 dB
+     - 7.31 dB
      - ff, 1.5 V, 85 C
      - ``signoff run signoff/oshmix_crossings.toml``
      - extracted
    * - Lowest sink drain, crossing (sink_margin)
      - at least 0.15 V
-     - 0.271 V
+     - 0.272 V
      - ss, 1.5 V, -40 C, low passives
      - ``signoff run signoff/oshmix_crossings.toml``
      - extracted
    * - Peak drain-source voltage, crossing (vds_peak)
      - at most 1.95 V
-     - 1.69 V
+     - 1.68 V
      - ss, 1.95 V, -40 C
      - ``signoff run signoff/oshmix_crossings.toml``
      - extracted
@@ -312,82 +465,89 @@ Figures by corner
      - Run
      - Source
    * - Conversion gain, LP
-     - 12.54 dB
-     - 14.32 dB
-     - 10.00 dB
+     - 9.55 dB
+     - 11.44 dB
+     - 6.97 dB
      - whole run
      - extracted
    * - Conversion gain, HL
-     - 13.61 dB
-     - 15.39 dB
-     - 11.10 dB
+     - 13.47 dB
+     - 15.29 dB
+     - 10.88 dB
      - whole run
      - extracted
    * - Input P1dB, HL, at the pins
-     - -12.70 dBm
-     - -14.13 dBm
-     - -11.28 dBm
+     - -12.56 dBm
+     - -13.99 dBm
+     - -11.10 dBm
      - whole run
      - extracted
    * - Input P1dB, HL, available
-     - -18.2 dBm
-     - -19.6 dBm
-     - -16.8 dBm
+     - -18.1 dBm
+     - -19.5 dBm
+     - -16.6 dBm
      - whole run
      - extracted
    * - Input P1dB, LP, at the pins
-     - -16.83 dBm
-     - -17.98 dBm
-     - -15.54 dBm
+     - -14.34 dBm
+     - -15.47 dBm
+     - -13.13 dBm
      - ``make gain-power``
      - extracted
    * - Input P1dB, LP, available
-     - -22.3 dBm
-     - -23.5 dBm
+     - -19.8 dBm
      - -21.0 dBm
+     - -18.6 dBm
      - ``make gain-power``
      - extracted
    * - IIP3, HL, at the pins
-     - -2.86 dBm
-     - -5.00 dBm
-     - -2.20 dBm
+     - -2.60 dBm
+     - -4.86 dBm
+     - -1.89 dBm
      - whole run
      - model
    * - IIP3, HL, available
-     - -8.4 dBm
-     - -10.5 dBm
-     - -7.7 dBm
+     - -8.1 dBm
+     - -10.4 dBm
+     - -7.4 dBm
      - whole run
      - model
    * - IIP3, HL, at the pins
-     - -2.93 dBm
+     - -2.77 dBm
      -
      -
      - ``make twotone``
      - extracted
+   * - IIP3, LP, at the pins
+     - -3.43 dBm
+     -
+     -
+     - ``make twotone-lp``
+     - extracted
    * - Supply power, LP
-     - 18.44 mW
-     - 14.27 mW
-     - 21.27 mW
+     - 12.36 mW
+     - 9.58 mW
+     - 14.23 mW
      - whole run
      - extracted
    * - Supply power, HL
-     - 22.51 mW
-     - 17.45 mW
-     - 25.90 mW
+     - 22.18 mW
+     - 17.26 mW
+     - 25.31 mW
      - whole run
      - extracted
    * - Mode settling, worse edge
-     - 30 ns
-     - 40 ns
-     - 30 ns
+     - 80 ns
+     - 90 ns
+     - 70 ns
      - whole run
      - extracted
 
 The extracted two-tone of ``make twotone`` takes -34 and -28 dBm a tone, and its intercepts
-agree within 0.1 dB with an IM3 slope of 2.97 (``doc/twotone.rst``). The model's IIP3 at tt is
-0.07 dB above the extracted transistors', so its third-order term stands for the transistors'
-at small signal.
+agree within 0.1 dB with an IM3 slope of 2.98 (``doc/twotone.rst``). ``make twotone-lp`` runs the
+same tones in LP. The model's IIP3 at tt is 0.17 dB above the extracted transistors', so its
+third-order term stands for the transistors' at small signal. Both two-tone runs are of
+2026-12-25.
 
 Plots
 -----
@@ -398,14 +558,14 @@ Each plot is drawn by the tool named under it from the run of its make target.
 
 Gain against input power in both modes at the three corners, with each input P1dB circled
 (extracted, ``make gain-power``, ``tools/plot_gain_power.py``). At every corner HL compresses
-about 4 dB later than LP.
+1.5 to 2 dB later than LP, whose smaller pair drives the same quad sinks with less current.
 
 .. image:: datasheet/model_twotone.png
 
 The model's two-tone output in HL at tt against the power of each tone, with slope-1 and
 slope-3 lines through the -30 dBm level (model fitted by the model bench at tt,
 ``make model-twotone``, ``tools/plot_model_twotone.py``). The intercept from -35 to -20 dBm a
-tone lies between -2.83 and -3.01 dBm. Above about -15 dBm a tone the model's cubic is clamped
+tone lies between -2.57 and -2.74 dBm. Above about -15 dBm a tone the model's cubic is clamped
 at its peak, so the curves bend away.
 
 .. image:: datasheet/tuning.png
@@ -423,19 +583,20 @@ Gain against LO available power from -10 to +3 dBm, -30 dBm RF at the pins, tt (
 .. image:: datasheet/supply.png
 
 Gain against supply from 1.3 to 1.95 V, tt process and 27 C (extracted, ``make supply``,
-``tools/plot_supply.py``). Across the operating range the gain moves by 0.6 dB. Below 1.5 V
-it falls faster, by 1.1 dB in LP from 1.5 to 1.3 V.
+``tools/plot_supply.py``). Across the operating range the gain moves by 0.7 dB. Below 1.5 V
+it falls faster, by 1.3 dB in LP from 1.5 to 1.3 V.
 
 .. image:: datasheet/mode.png
 
 Gain in 10 ns windows after each mode-pin change, tt (extracted, ``make mode-windows``,
-``tools/plot_mode.py``). LP to HL settles in 30 ns and HL to LP in 20 ns.
+``tools/plot_mode.py``). LP to HL settles in 80 ns and HL to LP in 70 ns.
 
 .. image:: offset/offset300.png
 
 IF offset of 300 mismatch samples at slow, -40 and 85 C, both modes (schematic,
 ``make offset300``, ``tools/offset_histogram.py``). The worst of the 600 runs is 8.48 mV and the
-HL sigma is 2.83 mV (``doc/offset.rst``).
+HL sigma is 2.83 mV (``doc/offset.rst``). This run is of the core before the LP currents were cut
+back and has not been repeated since. The whole run's 30 samples hold the present core.
 
 .. image:: layout/oshmix.png
 
@@ -456,29 +617,29 @@ switches into the sinks, so the loads and the sinks carry the same current.
      - LP
      - HL
    * - gm_pair, both sides, through the coils
-     - 6.015 mA
-     - 6.984 mA
+     - 3.970 mA
+     - 6.800 mA
    * - if_load, quad and its sinks, both sides
      - 1.211 mA
      - 2.431 mA
    * - if_buffer, both followers
-     - 2.550 mA
+     - 1.280 mA
      - 2.511 mA
    * - bias, mirror legs and replicas
-     - 0.413 mA
+     - 0.355 mA
      - 0.528 mA
    * - iref
      - 0.050 mA
      - 0.050 mA
    * - Supply current
-     - 10.239 mA
-     - 12.504 mA
+     - 6.866 mA
+     - 12.320 mA
    * - Supply power
-     - 18.43 mW
-     - 22.51 mW
+     - 12.36 mW
+     - 22.18 mW
 
-The extracted power bench of the whole run gives 18.44 and 22.51 mW at tt, within 0.01 mW of the
-schematic sum.
+The run is of 2026-12-25. The extracted power bench of the whole run gives 12.36 and 22.18 mW
+at tt, within 0.01 mW of the schematic sum.
 
 Area
 ----
@@ -497,7 +658,7 @@ Area
    * - if_buffer
      - 1,082 um2
    * - bias
-     - 22,519 um2
+     - 22,952 um2
    * - Core (oshmix), with wiring
      - 67,415 um2 (313.1 um by 215.3 um)
 
@@ -654,7 +815,7 @@ Direct image
 The rejection above is computed from the balance of I and Q at the wanted tone. The direct run
 puts the RF at 2.2 GHz, the LO minus the IF, and compares the wanted sideband I - jQ per volt of
 RF input against that of the wanted tone at 2.4 GHz, -30 dBm at the pins in both cases. It ran
-as ``make iq-image`` on 2026-12-24 on the extracted I/Q core at tt.
+as ``make iq-image`` on 2026-12-25 on the extracted I/Q core at tt.
 
 .. list-table::
    :header-rows: 1
@@ -664,13 +825,13 @@ as ``make iq-image`` on 2026-12-24 on the extracted I/Q core at tt.
      - From the balance (whole run)
      - Image conversion gain into the I path alone
    * - LP
-     - 60.1 dB
-     - 58.2 dB
-     - 12.78 dB
+     - 59.7 dB
+     - 57.9 dB
+     - 9.63 dB
    * - HL
+     - 63.7 dB
      - 63.8 dB
-     - 63.8 dB
-     - 13.78 dB
+     - 13.63 dB
 
 The image converts into each path at about the wanted tone's gain, so the rejection holds only
 where I and Q are combined in quadrature after the core.
@@ -679,17 +840,17 @@ Crossings
 ~~~~~~~~~
 
 ``make iq-crossings`` runs the I/Q conversion and compression benches on the extracted I/Q core
-at four of the single core's worst crossings. No figure came within 1 dB or 0.05 V of its
-limit, so no crossing row was added. The lowest image rejection of the crossings is 44.5 dB,
-at ff, 1.95 V, 85 C with high resistors and MIMs, and the lowest LP gain 11.43 dB at ff,
-1.5 V, 85 C (Corner crossings, section I/Q core).
+at four of the single core's worst crossings, on 2026-12-25. The lowest LP gain, 8.09 dB at ff,
+1.5 V, 85 C, is held by the own 6 dB row of ``signoff/oshmix_iq_crossings.toml``. No other
+figure came within 1 dB or 0.05 V of its limit. The lowest image rejection of the crossings is
+44.6 dB, at ff, 1.95 V, 85 C with high resistors and MIMs (Corner crossings, section I/Q core).
 
 Layout
 ~~~~~~
 
 .. image:: layout/oshmix_iq.png
 
-The drawn I/Q core, 328.3 um by 295.9 um (97,156 um2, ``make layout``, ``make pictures``). The
+The drawn I/Q core, 332.6 um by 295.9 um (98,419 um2, ``make layout``, ``make pictures``). The
 Q path is the I path mirrored about the axis of gm_pair's tank pins. The half quad, the doubled
 load and the I/Q buffer are the single core's scripts run with one parameter changed.
 
@@ -709,7 +870,7 @@ load and the I/Q buffer are the single core's scripts run with one parameter cha
      - 929 um2
      - follower gain into 1 kohm and 1 pF, at least 0.74
    * - oshmix_iq (top)
-     - 97,156 um2
+     - 98,419 um2
      - conversion gain, lowest path and mode, at least 4 dB
 
 Behavioural model
@@ -722,15 +883,24 @@ load the source with ``cin`` and the LO pins with ``clo``. The differential RF v
 a current a1 v - a3 v^3, held at its peak value past v = sqrt(a1 / 3 a3). The LO commutates it
 by tanh(v_lo / knee). The IF current flows into a load of ``rload`` with a pole at ``fpole`` on
 each side, and followers of ``rout`` hold the outputs at ``vcm`` above the load nodes. The
-supply, tank and iref pins draw the currents of the transistors. Each mode has its own set of
-parameters, and the mode pins blend them through smooth thresholds at half the supply.
+supply, tank and iref pins draw the currents of the transistors. LP and HL each have their own
+set of parameters, and the mode pins blend them through smooth thresholds at half the supply.
+
+The model covers HG and LG by that blend, without being fitted to them. a1 is the pair's
+transconductance times the gain of the quad, load and follower path, so mode_gm takes
+``gm_step``, the pair's own transconductance step between its LP and HL currents, and
+mode_quad the rest of the LP-to-HL change of a1. The pair keeps its a3/a1, and the input
+capacitance and tank current follow mode_gm, while the knee, LO capacitance, output common
+mode and supply current follow mode_quad. The bench reads ``gm_step`` at each corner from a DC
+sweep of one pair finger at the two tank currents its sweeps measure.
 
 The model bench (``python3 -m model.bench``, bench ``model`` of ``signoff/oshmix.toml``) runs at
 each corner thirteen 3 dB RF steps from -33.5 to +2.5 dBm at the pins in both modes on the
 extracted transistors, and two runs with the LO 6 and 12 dB down. It fits a1, a3 and the knee with
 scipy, writes ``oshmix_fit.lib`` into its run folder, compiles the model and runs it in the same
 fixture. The gain error is the largest difference between model and transistors at any step up
-to the transistors' 1 dB point.
+to the transistors' 1 dB point. The same bench runs HG and LG at -30 dBm on the transistors and
+on the model and prints the worse difference, which the own row model_gain_mixed holds to 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -738,29 +908,42 @@ to the transistors' 1 dB point.
    * - Corner
      - Gain error, LP
      - Gain error, HL
+     - Gain error, HG
+     - Gain error, LG
      - Model gain, LP
      - Model gain, HL
      - IIP3, HL
    * - tt
-     - 0.159 dB
-     - 0.110 dB
-     - 12.58 dB
-     - 13.62 dB
-     - -2.86 dBm
-   * - slow
-     - 0.089 dB
-     - 0.182 dB
-     - 14.33 dB
-     - 15.43 dB
-     - -5.00 dBm
-   * - fast
+     - 0.180 dB
+     - 0.101 dB
+     - 0.179 dB
      - 0.090 dB
-     - 0.209 dB
-     - 10.01 dB
-     - 11.14 dB
-     - -2.20 dBm
+     - 9.59 dB
+     - 13.47 dB
+     - -2.60 dBm
+   * - slow
+     - 0.120 dB
+     - 0.178 dB
+     - 0.094 dB
+     - 0.013 dB
+     - 11.46 dB
+     - 15.33 dB
+     - -4.86 dBm
+   * - fast
+     - 0.116 dB
+     - 0.201 dB
+     - 0.261 dB
+     - 0.159 dB
+     - 6.99 dB
+     - 10.91 dB
+     - -1.89 dBm
 
-The fitted parameters at tt, from ``oshmix_fit.lib`` of ``make model-twotone``'s model bench run:
+The errors in HG and LG are at -30 dBm. ``gm_step`` reads 3.29, 3.20 and 3.30 dB at tt, slow and
+fast. The blend that took all of a1's step from mode_gm missed HG and LG by 1.09 to 1.44 dB on
+the same runs.
+
+The fitted parameters at tt, from ``oshmix_fit.lib`` of ``make model-twotone``'s model bench run
+on 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -769,38 +952,39 @@ The fitted parameters at tt, from ``oshmix_fit.lib`` of ``make model-twotone``'s
      - LP
      - HL
    * - a1
-     - 6.04 mA/V
-     - 7.16 mA/V
+     - 4.27 mA/V
+     - 7.04 mA/V
    * - a3
-     - 0.230 A/V^3
-     - 0.091 A/V^3
+     - 0.093 A/V^3
+     - 0.084 A/V^3
    * - knee
      - 0.193 V
      - 0.342 V
    * - cin
-     - 473 fF
+     - 472 fF
      - 472 fF
    * - clo
      - 143 fF
      - 143 fF
    * - vcm
-     - 0.940 V
+     - 0.971 V
      - 0.802 V
    * - itank
-     - 3.01 mA
-     - 3.49 mA
+     - 1.99 mA
+     - 3.40 mA
    * - idd
-     - 4.19 mA
+     - 2.86 mA
      - 5.48 mA
+
+``gm_step`` is 1.461 (3.29 dB) in the same fit.
 
 ``rload`` (1.3 kohm), ``fpole`` (250 MHz) and ``rout`` (30 ohm) are fixed, so a1 carries the
 load's corner spread. The model does not hold past the 1 dB point, for two-tone levels near
-compression, for noise, or for the mixed mode settings, which no transistor run has checked.
+compression or for noise. In HG and LG it is checked at -30 dBm only, not in compression.
 
 Not covered
 -----------
 
 - Noise is not characterised. ngspice has no periodic noise analysis, and the specification
   sets no noise row.
-- The mixed mode settings are not characterised on the transistors.
 - The behavioural model covers the single core near 2.4 GHz only, and the I/Q core has none.

@@ -3,8 +3,11 @@ Design notes
 
 These notes hold the budgets of the drawn core. The device figures come from the gm/ID sweep in
 ``doc/gmid/`` (``make gmid``, written by ``tools/gmid.py``). The circuit figures come from the
-whole ``signoff run signoff/oshmix.toml`` of 2026-12-24 that the README quotes, on the
-extracted layout of the top, unless a figure says it is from the schematic.
+extracted layout of the top. Those of the low-power mode and the bias repair that came with it
+are from ``signoff sim signoff/oshmix.toml`` runs of the conversion, power, headroom,
+compression and mode benches at tt, slow and fast on 2026-12-25, called the LP runs below. The
+others are from the whole ``signoff run signoff/oshmix.toml`` of 2026-12-24 that first signed
+off the drawn core, unless a figure says it is from the schematic.
 
 Every RF level in these notes and in the decks is the power at the pins, the differential pin
 voltage referred to 100 ohm, as the specification defines input power. The pins see 94% of the
@@ -25,49 +28,147 @@ device and 0.3 V for the nfet_01v8 sinks. The plan's hand estimate of gm/ID near
      - slow gm/ID
      - fast gm/ID
      - tt Vgs
-   * - pair, nfet_01v8_lvt, 12.5 uA/um (LP)
-     - 15.1 /V
-     - 17.4 /V
-     - 13.2 /V
-     - 0.69 V
+   * - pair, nfet_01v8_lvt, 8.3 uA/um (LP)
+     - 16.9 /V
+     - 20.0 /V
+     - 14.6 /V
+     - 0.67 V
    * - pair, nfet_01v8_lvt, 14.6 uA/um (HL)
      - 14.3 /V
      - 16.4 /V
      - 12.6 /V
      - 0.70 V
-   * - follower, nfet_01v8_lvt, 6.7 uA/um
+   * - follower, nfet_01v8_lvt, 6.7 uA/um (HL)
      - 17.8 /V
      - 21.2 /V
      - 15.3 /V
      - 0.66 V
-   * - quad and follower sinks, nfet_01v8 L = 0.5 um, 5 uA/um
+   * - follower, nfet_01v8_lvt, 3.3 uA/um (LP)
+     - 19.9 /V
+     - 24.4 /V
+     - 16.8 /V
+     - 0.62 V
+   * - I/Q follower, nfet_01v8_lvt, 2.5 uA/um (LP)
+     - 20.6 /V
+     - 25.4 /V
+     - 17.2 /V
+     - 0.61 V
+   * - quad and follower sinks, nfet_01v8 L = 0.5 um, 5 uA/um (HL)
      - 12.4 /V
      - 14.4 /V
      - 11.2 /V
      - 0.75 V
+   * - quad and follower sinks, nfet_01v8 L = 0.5 um, 2.5 uA/um (LP)
+     - 15.7 /V
+     - 18.1 /V
+     - 14.1 /V
+     - 0.70 V
 
+The LP figures are read from ``doc/gmid/gmid.csv`` at the densities the mirror ratios set.
+Until the low-power mode was cut back, the LP pair ran at 12.5 uA/um (15.1 /V at tt) and the
+LP followers at the HL density.
 The slow corner's lvt figures are for the ss models at -40 C.
 
 Current
 -------
 
-The pair runs 3.0 mA a side in LP and 3.5 mA in HL, the quad sinks 0.6 and 1.2 mA, and the
-followers 1.2 mA in both modes. The power bench measures 18.44 mW in LP and 22.51 mW in HL at
-tt and 1.8 V, coils included, against the 26 mW limit. At fast and 1.95 V the HL power is
-25.90 mW, but the limit applies at tt only.
+The mirror ratios set 2.0 mA a side in the pair in LP and 3.5 mA in HL, 0.6 and 1.2 mA in the
+quad sinks, and 0.6 and 1.2 mA in the followers. mode_gm steps the pair and mode_quad steps the
+quad sinks, vb_lo and the followers. The power bench measures 12.36 mW in LP and 22.18 mW in HL
+at tt and 1.8 V, coils included (LP runs), against the own 13 mW row and the specification's
+26 mW. At fast and 1.95 V the HL power is 25.31 mW, but the limit applies at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, tt, 1.8 V
+     - LP
+     - HL
+   * - pair, both sides
+     - 3.97 mA
+     - 6.80 mA
+   * - IF loads, both sides (the quad sink current)
+     - 1.21 mA
+     - 2.43 mA
+   * - followers, both sides
+     - 1.28 mA
+     - 2.51 mA
+   * - bias mirror and reference
+     - 0.41 mA
+     - 0.58 mA
+   * - supply
+     - 6.87 mA, 12.36 mW
+     - 12.32 mA, 22.18 mW
+
+The block currents are from ``make block-currents`` on 2026-12-25 (schematic, tt), which sums
+each block's device currents and closes on the supply current within 1%.
 
 The pair current is set by a replica stack of one pair finger under a cascode, so the pair's
-drain sits within a few tens of mV of the replica's. The pair draws between 0.94 and 1.08 times
-its mirror ratio over the three corners, and 1.080 at the worst crossing (ff, 1.95 V, 85 C with
+drain sits within a few tens of mV of the replica's. The pair draws between 0.93 and 1.07 times
+its mirror ratio over the three corners in both modes (LP runs). On the schematic it draws 1.05
+(LP) and 1.01 (HL) at the crossing that was worst before the LP change (ff, 1.95 V, 85 C with
 high resistors).
+
+Low-power mode
+--------------
+
+The receiver spends most of its time waiting in LP, so LP spends the gain that HL does not
+need. The levers, by gain lost per mW saved, all at tt on the schematic with the extracted tank
+wiring added as wire loads:
+
+- Followers. Halving their LP current from 1.2 to 0.6 mA a side saves 2.3 mW for 0.5 dB. At
+  the LP 1 dB point the IF is about 0.2 V differential peak, which 1 kohm with 1 pF at 100 MHz
+  turns into about 0.23 mA a side, so 0.6 mA still carries the load. In HL the step leg on
+  mode_quad restores 1.2 mA for the HL 1 dB point.
+- Pair. 2.0 mA a side in place of 3.0 mA saves 3.6 mW for 2.3 dB. gm/ID rises only from 15.1 to
+  16.9 /V at the lower density, so the gain follows the current closely.
+- Quad sinks. 0.4 mA a side in place of 0.6 mA would save 0.8 mW for about 0.5 dB, and would
+  move vb_lo and the LP compression point with it. We kept 0.6 mA.
+
+Together the first two take LP from 18.44 to 12.36 mW on the single core and from 20.74 to
+13.53 mW on the I/Q core at tt, and leave the lowest LP gain at 6.97 dB (single core, fast)
+against the own 6 dB row. HL keeps its currents, so its rows move only with the replica
+cascode (below).
+
+The replica cascode had to follow. At 8.3 uA/um the LP pair is more sensitive to its drain
+voltage, and with the four-finger replica cascode it drew 1.11 times its ratio at fast. Eight
+fingers bring that to 1.07 and move the HL pair current at tt from 3.49 to 3.40 mA a side,
+which costs HL 0.14 dB of gain at tt.
+
+The LP input 1 dB point and intercept move the other way, because less RF current reaches the
+quad for the same sinks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LP at tt, extracted
+     - 3.0 mA pair, 1.2 mA followers
+     - 2.0 mA pair, 0.6 mA followers
+   * - conversion gain
+     - 12.54 dB
+     - 9.55 dB
+   * - input P1dB at the pins
+     - -16.83 dBm
+     - -14.34 dBm
+   * - IIP3 at the pins, tones of -34 dBm
+     - -6.07 dBm
+     - -3.43 dBm
+   * - IIP3 at the pins, tones of -28 dBm
+     - -6.24 dBm
+     - -3.30 dBm
+
+The P1dB comes from ``make gain-power`` and the IIP3 from ``make twotone-lp``
+(``signoff sim sweeps/twotone.toml twotone --corner tt --at hl=0``), both on 2026-12-25, the
+first column on the tree before the change with its own layout.
 
 Bias
 ----
 
 - vb_cas comes from a 4 um cascode copy standing on a diode of eight pair fingers at
   0.8 uA/um. The pair drain then sits about 0.1 V under vb_gm, between 0.48 and 0.67 V over the
-  sign-off corners and crossings (operating points of the extracted cells), and follows the
-  pair's threshold. This keeps the cascode under 1.95 V at 1.95 V and
+  sign-off corners and crossings before the LP change (operating points of the extracted cells),
+  and between 0.52 and 0.65 V over the three corners and both modes after it (extracted, runs
+  of the model bench on 2026-12-25), and follows the pair's threshold. This keeps the cascode under 1.95 V at 1.95 V and
   cold, where a resistor foot held the drain at 0.42 V and the cascode reached 2.07 V.
 - vb_lo comes from a Vgs multiplier on a 5 um switch replica: its gate sits on a tap of seven
   equal res_high_po units, two above and five below, so vb_lo is 1.4 times the replica's Vgs
@@ -95,31 +196,37 @@ come from the sweep and from the load's resistance at each corner.
      - tt
      - slow
      - fast
-   * - gm of one pair device at 3.0 mA
-     - 45 mS
-     - 52 mS
+   * - gm of one pair device at 2.0 mA
+     - 34 mS
      - 40 mS
+     - 29 mS
    * - R_L, one side
      - 258 ohm
      - 285 ohm
      - 228 ohm
    * - (2/pi) gm R_L
-     - 17.4 dB
-     - 19.5 dB
-     - 15.2 dB
-   * - measured conversion gain, extracted
-     - 12.54 dB
-     - 14.32 dB
-     - 10.00 dB
+     - 14.9 dB
+     - 17.2 dB
+     - 12.5 dB
+   * - measured conversion gain, extracted (LP runs)
+     - 9.55 dB
+     - 11.44 dB
+     - 6.97 dB
    * - lumped losses
-     - 4.9 dB
-     - 5.2 dB
-     - 5.2 dB
+     - 5.3 dB
+     - 5.8 dB
+     - 5.6 dB
+
+The losses grew by about 0.4 dB from the 3.0 mA design, most of it in the follower at half its
+current.
 
 The tanks now peak at 2.40 GHz (LP) and 2.42 GHz (HL) on the extracted top, where first light
 peaked near 2.1 GHz, and that returned about 1.5 dB. The 8.5 um tank MIMs are sized on the
 extraction, which puts about 170 fF on each tank node besides the MIM. ``doc/tuning.rst`` has
-the sweep. The lowest LP gain over the ranges is 10.47 dB at ff, 1.5 V, 85 C (extracted).
+the sweep. At ff, 1.5 V, 85 C, the crossing with the lowest LP gain before the LP change, the
+LP gain is 7.31 dB, above the fast corner's 6.97 dB (``signoff run
+signoff/oshmix_crossings.toml``, 2026-12-25, extracted). The other crossings have not been run
+since the LP change.
 
 Headroom
 --------
@@ -127,7 +234,7 @@ Headroom
 The slow corner in HL is the worst case. The load drops about 0.4 V at 1.5 V, so the follower
 outputs sit near 0.43 V. vb_lo sits at 1.11 V in HL, which keeps the quad sinks clear at the LO
 crossing and the on switch saturated at the LO peak. The lowest sink drain seen with the LO on
-and -20 dBm at the pins in HL is 0.273 V (quad sink, slow), and 0.244 V over every crossing
+and -20 dBm at the pins in HL is 0.274 V (quad sink, slow, LP runs), and was 0.244 V over every crossing
 (sf, 1.5 V, -40 C).
 
 Compression
@@ -151,10 +258,13 @@ worst.
 Mode settling
 -------------
 
-A mode step moves vb_gm, vb_lo and vb_sink. The pair gate sees 5 kohm into 4 pF, and the step
-legs run from their own mirror gate line so that the other bias lines stay put. The gain settles
-within 0.5 dB in 30 ns at tt and fast and 40 ns at slow, against 200 ns. The mode deck records
-230 ns after the edge, and an edge that has not settled by the end of its record fails.
+A mode step moves vb_gm, vb_lo, vb_sink and vb_buf. The pair gate sees 5 kohm into 4 pF, and
+the step legs run from their own mirror gate line so that the other bias lines stay put. Between
+LP and HL the gain now moves by about 4 dB, where it moved 1 dB before the LP change, so the
+same time constants take longer to bring it within 0.5 dB. It settles in 80 ns at tt, 90 ns at
+slow and 70 ns at fast (LP runs), against 200 ns, where the 3.0 mA design took 30 to 40 ns. The
+mode deck records 230 ns after the edge, and an edge that has not settled by the end of its
+record fails.
 
 Layout
 ------
@@ -187,13 +297,15 @@ The I/Q figures below come from the whole ``signoff run signoff/oshmix_iq.toml``
   against the single load's 0.309 V (both extracted, ``signoff run`` of each cell's configuration
   in the clean-clone CI run of 2026-12-24). Its ripple MIMs are 16.6 um, half the single load's
   capacitance, which keeps the ripple pole in place.
-- Current. The design currents at tt and 1.8 V are 3.0 or 3.5 mA a side in the pair, 0.3 or
-  0.6 mA a side in each half quad's sink, 0.9 mA a side in each I/Q follower and 0.46 or
-  0.58 mA in the bias with iref (the single core's block currents, schematic), 11.3 mA in LP
-  and 13.6 mA in HL by hand. The power bench measures 20.74 and 24.79 mW, coils included, so
-  HL sits 1.21 mW under the 26 mW limit at tt. The followers' sinks are 18 fingers where the
-  single buffer has 24, so they take 0.9 mA from the unchanged vb_buf and the single core's
-  bias stays as it is.
+- Current. The design currents at tt and 1.8 V are 2.0 or 3.5 mA a side in the pair, 0.3 or
+  0.6 mA a side in each half quad's sink, 0.45 or 0.9 mA a side in each I/Q follower and 0.41
+  or 0.58 mA in the bias with iref (the single core's block currents, schematic), 7.4 mA in LP
+  and 13.5 mA in HL by hand. The power bench measures 13.53 mW in LP and 24.46 mW in HL, coils
+  included (``signoff sim signoff/oshmix_iq.toml`` at tt, slow and fast on 2026-12-25,
+  extracted), so LP sits 1.47 mW under its own 15 mW row and HL 1.54 mW under the 26 mW limit.
+  The followers' sinks are 18 fingers where the single buffer has 24, so they take three
+  quarters of the single core's follower current from the shared vb_buf in both modes, and the
+  single core's bias serves both cores.
 - Buffer headroom. At the slow HL 1 dB point 1 kohm with 1 pF draws about 0.54 mA a side of
   the 0.9 mA. The lowest buffer sink drain up to -20 dBm is 0.290 V at slow, the I/Q core's
   lowest sink margin, against 0.15 V.

@@ -17,7 +17,8 @@ neighbours.
 Results
 -------
 
-From ``make tuning`` on 2026-12-24, extracted layout of the drawn top, tt (1.8 V, 27 C).
+From ``make tuning`` on 2026-12-25, extracted layout of the drawn top, tt (1.8 V, 27 C), with the
+LP currents of the present core.
 
 .. list-table::
    :header-rows: 1
@@ -27,13 +28,13 @@ From ``make tuning`` on 2026-12-24, extracted layout of the drawn top, tt (1.8 V
      - Gain at the peak
      - Gain at 2.4 GHz
    * - LP
-     - 2395 MHz
-     - 12.54 dB
-     - 12.54 dB
+     - 2393 MHz
+     - 9.55 dB
+     - 9.55 dB
    * - HL
-     - 2421 MHz
-     - 13.61 dB
-     - 13.61 dB
+     - 2420 MHz
+     - 13.47 dB
+     - 13.47 dB
 
 Both peaks lie within 50 MHz of 2.4 GHz. The response is broad, because the coil's Q of 6 and
 the quad's input load keep the tank's own Q low: the gain falls by about 1.1 dB at 2.8 GHz and
@@ -46,53 +47,53 @@ the quad's input load keep the tank's own Q low: the gain falls by about 1.1 dB 
      - LP gain (dB)
      - HL gain (dB)
    * - 2000
-     - 11.06
-     - 12.49
+     - 8.06
+     - 12.35
    * - 2050
-     - 11.38
-     - 12.74
+     - 8.38
+     - 12.60
    * - 2100
-     - 11.67
-     - 12.96
+     - 8.67
+     - 12.82
    * - 2150
-     - 11.93
-     - 13.15
+     - 8.93
+     - 13.01
    * - 2200
-     - 12.15
-     - 13.31
+     - 9.15
+     - 13.16
    * - 2250
-     - 12.32
-     - 13.43
+     - 9.33
+     - 13.29
    * - 2300
-     - 12.44
-     - 13.52
+     - 9.45
+     - 13.38
    * - 2350
-     - 12.52
-     - 13.58
+     - 9.53
+     - 13.44
    * - 2400
-     - 12.54
-     - 13.61
+     - 9.55
+     - 13.47
    * - 2450
-     - 12.51
-     - 13.61
+     - 9.51
+     - 13.46
    * - 2500
-     - 12.43
-     - 13.58
+     - 9.43
+     - 13.43
    * - 2550
-     - 12.31
-     - 13.52
+     - 9.30
+     - 13.38
    * - 2600
-     - 12.17
-     - 13.45
+     - 9.15
+     - 13.30
    * - 2650
-     - 12.00
-     - 13.35
+     - 8.97
+     - 13.21
    * - 2700
-     - 11.82
-     - 13.24
+     - 8.78
+     - 13.09
    * - 2750
-     - 11.64
-     - 13.12
+     - 8.59
+     - 12.97
    * - 2800
-     - 11.46
-     - 12.98
+     - 8.41
+     - 12.84

@@ -40,35 +40,37 @@ power under 26 mW.
 
 ## Results of the single core
 
-The extracted figures below come from one whole `signoff run signoff/oshmix.toml` on the
-committed tree (2026-12-24). signoff extracts the drawn top from its layout (capacitance only)
-and simulates that netlist at every corner. The schematic figures beside them are from the
-first whole run on the schematic netlists, before the layout, the tank retune and the bias
-repairs, and are kept for comparison. The model rows compare the fitted Verilog-A model with
-the extracted transistors of the same run. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high resistor and
-MIM) and fast (ff, 1.95 V, 85 C, low resistor and MIM).
+The extracted figures below come from the whole `signoff run signoff/oshmix.toml` of `.ci/run`
+on a clean clone of commit 186f127 (2026-12-25). signoff extracts the drawn top from its layout
+(capacitance only) and simulates that netlist at every corner. The schematic figures beside them
+are from the first whole run on the schematic netlists, before the layout, the tank retune, the
+bias repairs and the low-power currents of today, and are kept for comparison. The model rows
+compare the fitted Verilog-A model with the extracted transistors of the same run. The corners
+are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high resistor and MIM) and fast (ff, 1.95 V, 85 C,
+low resistor and MIM).
 
 | Row | Limit | tt | slow | fast | Source | Schematic, first light (tt / slow / fast) |
 |---|---|---|---|---|---|---|
-| Conversion gain, LP | at least 4 dB | 12.54 dB | 14.32 dB | 10.00 dB | extracted | 10.95 / 12.39 / 8.96 dB |
-| Conversion gain, HL | | 13.61 dB | 15.39 dB | 11.10 dB | extracted | 12.38 / 13.90 / 10.22 dB |
-| Input P1dB, HL | at least -20 dBm | -12.70 dBm | -14.13 dBm | -11.28 dBm | extracted | -11.51 / -13.16 / -10.32 dBm |
-| IF offset, worst of 30 samples at -40 and 85 C, both modes | at most 30 mV | | 6.30 mV | | extracted | 5.85 mV |
-| Mode settling, worse edge | at most 200 ns | 30 ns | 40 ns | 30 ns | extracted | 40 / 40 / 30 ns |
-| Supply power, HL (coils included) | at most 26 mW | 22.51 mW | 17.45 mW | 25.90 mW | extracted | 22.75 / 18.03 / 25.80 mW |
-| Supply power, LP | | 18.44 mW | 14.27 mW | 21.27 mW | extracted | 18.55 / 14.73 / 21.03 mW |
-| Pair current over its mirror ratio | at most 1.10 | 1.003 | 0.938 | 1.080 | extracted | 0.996 / 0.962 / 1.052 |
-| Lowest sink drain voltage, LO on, -20 dBm at the pins in HL | at least 0.15 V | 0.276 V | 0.273 V | 0.279 V | extracted | 0.226 / 0.206 / 0.231 V at -14 dBm |
-| Lowest quad sink drain, offset samples | at least 0.15 V | | 0.341 V | | extracted | 0.357 V |
-| Peak drain-source voltage of pair and cascodes up to P1dB | at most 1.95 V | 1.65 V | 1.25 V | 1.89 V | extracted | 1.65 / 1.40 / 1.85 V |
-| Model gain against transistors, LP | at most 1 dB | 0.159 dB | 0.089 dB | 0.090 dB | model and extracted | |
-| Model gain against transistors, HL | at most 1 dB | 0.110 dB | 0.182 dB | 0.209 dB | model and extracted | |
-| Model gain, LP | at least 4 dB | 12.58 dB | 14.33 dB | 10.01 dB | model | |
-| IIP3, HL, from the model (stretch, tt only) | at least -8 dBm | -2.86 dBm | -5.00 dBm | -2.20 dBm | model | |
+| Conversion gain, LP | at least 4 dB, own row 6 dB | 9.55 dB | 11.44 dB | 6.97 dB | extracted | 10.95 / 12.39 / 8.96 dB |
+| Conversion gain, HL | | 13.47 dB | 15.29 dB | 10.88 dB | extracted | 12.38 / 13.90 / 10.22 dB |
+| Input P1dB, HL | at least -20 dBm | -12.56 dBm | -13.99 dBm | -11.10 dBm | extracted | -11.51 / -13.16 / -10.32 dBm |
+| IF offset, worst of 30 samples at -40 and 85 C, both modes | at most 30 mV | | 3.78 mV | | extracted | 5.85 mV |
+| Mode settling, worse edge | at most 200 ns | 80 ns | 90 ns | 70 ns | extracted | 40 / 40 / 30 ns |
+| Supply power, HL (coils included) | at most 26 mW | 22.18 mW | 17.26 mW | 25.31 mW | extracted | 22.75 / 18.03 / 25.80 mW |
+| Supply power, LP | own row, at most 13 mW | 12.36 mW | 9.58 mW | 14.23 mW | extracted | 18.55 / 14.73 / 21.03 mW |
+| Pair current over its mirror ratio | at most 1.10 | 0.992 | 0.926 | 1.069 | extracted | 0.996 / 0.962 / 1.052 |
+| Lowest sink drain voltage, LO on, -20 dBm at the pins in HL | at least 0.15 V | 0.278 V | 0.274 V | 0.280 V | extracted | 0.226 / 0.206 / 0.231 V at -14 dBm |
+| Lowest quad sink drain, offset samples | at least 0.15 V | | 0.337 V | | extracted | 0.357 V |
+| Peak drain-source voltage of pair and cascodes up to P1dB | at most 1.95 V | 1.64 V | 1.24 V | 1.87 V | extracted | 1.65 / 1.40 / 1.85 V |
+| Model gain against transistors, LP | at most 1 dB | 0.180 dB | 0.120 dB | 0.116 dB | model and extracted | |
+| Model gain against transistors, HL | at most 1 dB | 0.101 dB | 0.178 dB | 0.201 dB | model and extracted | |
+| Model gain against transistors, HG and LG | own row, at most 1 dB | 0.179 dB | 0.094 dB | 0.261 dB | model and extracted | |
+| Model gain, LP | at least 4 dB | 9.59 dB | 11.46 dB | 6.99 dB | model | |
+| IIP3, HL, from the model (stretch, tt only) | at least -8 dBm | -2.60 dBm | -4.86 dBm | -1.89 dBm | model | |
 
-The I/Q core left the single core's netlists and drawn cells as they were, apart from a header
-line in the three netlists now typed out by scripts. `.ci/run` on a clean clone of the tree
-that adds the I/Q core (2026-12-24) gave every extracted row above to the printed digits.
+The LP figures of the whole run of 2026-12-24, before the LP currents were cut back, were
+12.54, 14.32 and 10.00 dB of gain and 18.44 mW at tt, and the HL figures moved by at most
+0.14 dB and 0.33 mW with the wider replica cascode (`doc/design_notes.rst`, Low-power mode).
 
 The power limit applies at tt only. The fast-corner HL power is listed for reference. Before
 the RF levels were named at the pins, the headroom bench ran 6 dB hotter than its name, so its
@@ -77,8 +79,10 @@ first-light figures are at -14 dBm at the pins.
 The datasheet (`doc/datasheet.rst`) gives the ports, modes, application circuit and every row
 with its plots. The corner crossings (`doc/crossings.rst`), the tank tuning (`doc/tuning.rst`),
 the two-tone intercept (`doc/twotone.rst`) and the 300-sample offset run (`doc/offset.rst`) are
-recorded in `doc/`. Three crossings are kept as
-rows of `signoff/oshmix_crossings.toml`, which CI runs. What is still open stands in
+recorded in `doc/`. Three crossings are kept as rows of `signoff/oshmix_crossings.toml`, and
+the I/Q core's LP gain at ff, 1.5 V, 85 C as a row of `signoff/oshmix_iq_crossings.toml`, both of
+which CI runs. At that crossing the LP gain is 7.31 dB on `oshmix` and 8.09 dB on `oshmix_iq`
+(extracted, same CI run), against the own 6 dB row. What is still open stands in
 `signoff/pending`, which CI prints.
 
 ## Results of the I/Q core
@@ -139,7 +143,7 @@ of the quad, and the bias block runs along the bottom. The picture is drawn by
 | quad | 8,080 um2 | switch units in a common centroid (pp pn, np nn over nn np, pn pp) with dummies, sinks interdigitated, one guard ring round the whole quad |
 | if_load | 2,641 um2 | ten units in one row, dummy, p n p n p n p n, dummy |
 | if_buffer | 1,082 um2 | each follower beside its own sink, the n side mirrored below the p side |
-| bias | 22,519 um2 | each PMOS mirror leg above the replica it feeds |
+| bias | 22,952 um2 | each PMOS mirror leg above the replica it feeds |
 
 Every cell has its own configuration `signoff/CELL.toml` of kind analog, with drc, lvs and
 one row on a bench that holds the cell alone, and the top has `signoff/oshmix_top.toml`.
@@ -148,7 +152,7 @@ the edge would add tank capacitance. The coils must reach them from above.
 
 ![Drawn I/Q core](doc/layout/oshmix_iq.png)
 
-The I/Q core is 328.3 um by 295.9 um (97,156 um2), drawn by `layout/oshmix_iq.tcl` from the
+The I/Q core is 332.6 um by 295.9 um (98,419 um2), drawn by `layout/oshmix_iq.tcl` from the
 same gm_pair and bias with three I/Q leaves. gm_pair sits on the axis of its tank pins, the I
 path above the axis and the Q path, the same cells mirrored, below it. Each tank bus runs to a
 trunk that climbs to the I quad and drops to the Q quad. The p and n routes of each path add
@@ -195,6 +199,9 @@ Longer runs stay outside CI, and each prints its figures:
 | `make crossings` | conversion, headroom, power and compression at nine crossings, schematic and extracted | `doc/crossings.rst` |
 | `make offset300` | the offset bench with 300 samples at slow, -40 and 85 C, schematic | `doc/offset.rst` |
 | `make twotone` | two-tone of the extracted top at tt in HL, two levels, beside the model's IIP3 | `doc/twotone.rst` |
+| `make twotone-lp` | the same two-tone in LP | `doc/twotone.rst` |
+| `make modes` | gain, P1dB and power of HG and LG, both cores, extracted (`oshmix` at three corners, `oshmix_iq` at tt) | `doc/datasheet.rst` |
+| `make mode-edges` | settling of the twelve changes among the four settings, extracted at slow | `doc/datasheet.rst` |
 | `make gain-power` | gain against input power, both modes, three corners, extracted | `doc/datasheet.rst` |
 | `make lo-power` | gain against LO power, -10 to +3 dBm, extracted at tt | `doc/datasheet.rst` |
 | `make supply` | gain against supply, 1.3 to 1.95 V, extracted at tt | `doc/datasheet.rst` |
@@ -222,14 +229,23 @@ Each datasheet target redraws its plot in `doc/datasheet/`.
 | iref | in | 50 uA reference current into the pin |
 | mode_gm, mode_quad | in | static CMOS levels, 1 raises the transconductor or quad current |
 
-Low-power mode (LP) has both mode pins at 0 and high-linearity mode (HL) both at 1. The two mixed
-settings are extra modes and are not characterised.
+The two mode pins give four settings. mode_gm steps the pair current, and mode_quad steps the
+quad sinks, the LO bias and the followers. The figures are extracted, at tt and 1.8 V, with the
+gain at -30 dBm at the pins. LP and HL gain and power are from the whole run of
+2026-12-25, their P1dB from `make gain-power`, and HG and LG from `make modes`, on the same
+day. `doc/datasheet.rst` gives them at every corner.
 
-| Current per side | LP | HL |
-|---|---|---|
-| gm_pair | 3.0 mA | 3.5 mA |
-| quad sink | 0.6 mA | 1.2 mA |
-| if_buffer | 1.2 mA | 1.2 mA |
+| mode_gm | mode_quad | Setting | Pair, a side | Quad sink, a side | Follower, a side | Gain | Input P1dB | Power |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0 | low power (LP) | 2.0 mA | 0.6 mA | 0.6 mA | 9.55 dB | -14.34 dBm | 12.36 mW |
+| 1 | 0 | high gain (HG) | 3.5 mA | 0.6 mA | 0.6 mA | 12.72 dB | -17.69 dBm | 17.55 mW |
+| 0 | 1 | low gain (LG) | 2.0 mA | 1.2 mA | 1.2 mA | 10.26 dB | -8.86 dBm | 16.99 mW |
+| 1 | 1 | high linearity (HL) | 3.5 mA | 1.2 mA | 1.2 mA | 13.47 dB | -12.56 dBm | 22.18 mW |
+
+LP is the waiting mode. It gave up 3 dB of gain for 6 mW when its pair current went from 3.0
+to 2.0 mA a side and its followers from 1.2 to 0.6 mA, and its P1dB and IIP3 rose by 2.5 and
+2.6 dB (`doc/twotone.rst`). Every change among the four settings settles within 0.5 dB in at
+most 90 ns at slow (`make mode-edges`).
 
 ## Ports of the I/Q core (`oshmix_iq`)
 
@@ -245,14 +261,22 @@ settings are extra modes and are not characterised.
 | iref | in | 50 uA reference current into the pin |
 | mode_gm, mode_quad | in | as on `oshmix` |
 
-The modes are those of `oshmix`. The two mixed settings are not characterised on either core.
-The currents below are design values at tt and 1.8 V. The power bench measures only the total.
+The four settings are those of `oshmix`. The currents below are design values at tt and 1.8 V.
+The power bench and `make modes` measure only the total.
 
-| Current per side | LP | HL |
-|---|---|---|
-| gm_pair | 3.0 mA | 3.5 mA |
-| each quad_half sink | 0.3 mA | 0.6 mA |
-| each if_buffer_iq | 0.9 mA | 0.9 mA |
+| Current per side | LP | HG | LG | HL |
+|---|---|---|---|---|
+| gm_pair | 2.0 mA | 3.5 mA | 2.0 mA | 3.5 mA |
+| each quad_half sink | 0.3 mA | 0.3 mA | 0.6 mA | 0.6 mA |
+| each if_buffer_iq | 0.45 mA | 0.45 mA | 0.9 mA | 0.9 mA |
+
+| Figure, tt, extracted, lower path | LP | HG | LG | HL |
+|---|---|---|---|---|
+| Gain | IQ_GAIN_LP | 13.69 dB | 10.92 dB | IQ_GAIN_HL |
+| Input P1dB | | -18.51 dBm | -9.21 dBm | IQ_P1DB_HL |
+| Power | IQ_POWER_LP | 18.71 mW | 19.28 mW | IQ_POWER_HL |
+
+LP and HL are from the whole I/Q run and HG and LG from `make modes`, both of 2026-12-25.
 
 ## Layout of the repository
 
