@@ -18,9 +18,9 @@ at 2.3 GHz the IF is 100 MHz.
   extracted)
 - Two static mode pins for four settings, no trim
 - Drawn core 313.1 um by 215.3 um (67,415 um2, ``make layout``)
-- I/Q core ``oshmix_iq`` on the same transconductor: 13.6 dB (LP) and 14.3 dB (HL) at tt, image
-  rejection from the I/Q balance 58.2 dB at tt and 43.3 dB worst of 60 mismatch runs, 24.8 mW in
-  HL at tt (I/Q whole run, extracted)
+- I/Q core ``oshmix_iq`` on the same transconductor: 10.5 dB (LP) and 14.1 dB (HL) at tt, image
+  rejection from the I/Q balance 57.9 dB at tt and 42.6 dB worst of 60 mismatch runs, 13.5 mW
+  in LP and 24.5 mW in HL at tt (I/Q whole run, extracted)
 
 Every figure below names its run and says whether it comes from the extracted layout of the
 drawn core, the schematic netlists or the Verilog-A model. Runs named "whole run" are the
@@ -671,7 +671,8 @@ I/Q core
 
 ``oshmix_iq`` gives I and Q outputs from one RF input. gm_pair and the bias block are those of
 ``oshmix``, and two half quads share the tank nodes, each with its own IF load (twice the
-single core's resistance) and its own IF buffer (sinks of 0.9 mA a side). The ports are those
+single core's resistance) and its own IF buffer (sinks of 0.45 mA a side in LP and HG, 0.9 mA in
+LG and HL). The ports are those
 of ``oshmix`` with the LO and IF pairs doubled.
 
 .. list-table::
@@ -706,9 +707,9 @@ minus its rejection and fails the row.
 Rows
 ~~~~
 
-The figures come from one whole ``signoff run signoff/oshmix_iq.toml`` on 2026-12-24, on the
-extracted layout of the drawn I/Q core at every corner. It ended SIGNOFF PASS, and the planted
-lo_q swap failed the row ``irr``.
+The figures come from the whole ``signoff run signoff/oshmix_iq.toml`` of ``.ci/run`` on a
+clean clone of commit 186f127 on 2026-12-25, on the extracted layout of the drawn I/Q core at
+every corner. It ended SIGNOFF PASS, and the planted lo_q swap failed the row ``irr``.
 
 .. list-table::
    :header-rows: 1
@@ -720,19 +721,19 @@ lo_q swap failed the row ``irr``.
      - fast
    * - Conversion gain, lowest path and mode (function)
      - at least 4 dB
-     - 13.64 dB
-     - 15.69 dB
-     - 10.88 dB
-   * - Conversion gain, LP, lower path (gain_lp)
-     - at least 4 dB
-     - 13.64 dB
-     - 15.69 dB
-     - 10.88 dB
+     - 10.49 dB
+     - 12.67 dB
+     - 7.67 dB
+   * - Conversion gain, LP, lower path (gain_lp, gain_lp_margin)
+     - at least 4 dB, own row 6 dB
+     - 10.49 dB
+     - 12.67 dB
+     - 7.67 dB
    * - Conversion gain, HL, I / Q
      -
-     - 14.28 / 14.27 dB
-     - 16.26 / 16.24 dB
-     - 11.61 / 11.60 dB
+     - 14.14 / 14.13 dB
+     - 16.16 / 16.14 dB
+     - 11.39 / 11.38 dB
    * - Gain imbalance Q over I, LP / HL
      -
      - -0.021 / -0.011 dB
@@ -740,48 +741,48 @@ lo_q swap failed the row ``irr``.
      - -0.006 / -0.003 dB
    * - Q minus I phase, LP / HL
      -
+     - 90.03 / 90.02 deg
+     - 90.04 / 90.01 deg
      - 90.02 / 90.02 deg
-     - 90.02 / 90.01 deg
-     - 90.01 / 90.02 deg
    * - Image rejection from the I/Q balance, lower mode (irr)
      - at least 40 dB
-     - 58.2 dB
+     - 57.9 dB
      - 50.7 dB
-     - 68.7 dB
+     - 68.1 dB
    * - Input P1dB, HL, lower path (p1db_hl)
      - at least -20 dBm
-     - -12.88 dBm
-     - -14.45 dBm
-     - -11.50 dBm
+     - -12.66 dBm
+     - -14.37 dBm
+     - -11.24 dBm
    * - Supply power, HL, coils included (power_hl, tt only)
      - at most 26 mW
-     - 24.79 mW
-     - 19.15 mW
-     - 28.53 mW
-   * - Supply power, LP, coils included
-     -
-     - 20.74 mW
-     - 16.01 mW
-     - 23.91 mW
+     - 24.46 mW
+     - 18.96 mW
+     - 27.94 mW
+   * - Supply power, LP, coils included (power_lp, tt only)
+     - at most 15 mW
+     - 13.53 mW
+     - 10.45 mW
+     - 15.56 mW
    * - Pair current over its mirror ratio (pair_ratio)
      - at most 1.10
-     - 1.003
-     - 0.938
-     - 1.080
+     - 0.993
+     - 0.927
+     - 1.069
    * - Peak drain-source voltage, pair and cascodes, up to the later P1dB (vds_peak)
      - at most 1.95 V
-     - 1.52 V
-     - 1.27 V
-     - 1.75 V
+     - 1.51 V
+     - 1.26 V
+     - 1.74 V
    * - Lowest quad or buffer sink drain, HL, up to -20 dBm (sink_margin)
      - at least 0.15 V
-     - 0.336 V
-     - 0.290 V
-     - 0.341 V
+     - 0.338 V
+     - 0.291 V
+     - 0.343 V
    * - Mode settling, worse edge and path (mode_settling, slow only)
      - at most 200 ns
      -
-     - 20 ns
+     - 90 ns
      -
 
 The mismatch rows run one deck a sample at slow, -40 and 85 C, 30 samples at each, with the RF
@@ -795,19 +796,19 @@ on at -30 dBm at the pins, both modes in each deck.
      - Worst of 60 runs
    * - IF offset, both paths and modes (offset)
      - at most 30 mV
-     - 10.38 mV (-40 C, sample 4)
+     - 9.68 mV (-40 C, sample 10)
    * - Image rejection from the I/Q balance, lower mode (irr_mismatch)
      - at least 35 dB
-     - 43.3 dB (-40 C, sample 3)
+     - 42.6 dB (85 C, sample 10)
    * - Lowest quad sink drain (sink_margin_mismatch)
      - at least 0.15 V
-     - 0.362 V (85 C, sample 1)
+     - 0.365 V (85 C, sample 22)
 
 .. image:: datasheet/iq_mismatch.png
 
 IF offset of both paths and image rejection of the 60 mismatch runs of the whole run (extracted,
 ``tools/iq_histogram.py``, or ``make iq-mismatch`` for a fresh run of the same samples). The
-offsets have a sigma of 3.11 mV over both paths and modes, and the median rejection is 51.9 dB.
+offsets have a sigma of 3.16 mV over both paths and modes, and the median rejection is 51.5 dB.
 
 Direct image
 ~~~~~~~~~~~~

@@ -5,8 +5,9 @@ These notes hold the budgets of the drawn core. The device figures come from the
 ``doc/gmid/`` (``make gmid``, written by ``tools/gmid.py``). The circuit figures come from the
 extracted layout of the top. Those of the low-power mode and the bias repair that came with it
 are from ``signoff sim signoff/oshmix.toml`` runs of the conversion, power, headroom,
-compression and mode benches at tt, slow and fast on 2026-12-25, called the LP runs below. The
-others are from the whole ``signoff run signoff/oshmix.toml`` of 2026-12-24 that first signed
+compression and mode benches at tt, slow and fast on 2026-12-25, called the LP runs below,
+and the whole run of the clean-clone ``.ci/run`` of commit 186f127 on the same day gave the same
+figures to the printed digits. The others are from the whole ``signoff run signoff/oshmix.toml`` of 2026-12-24 that first signed
 off the drawn core, unless a figure says it is from the schematic.
 
 Every RF level in these notes and in the decks is the power at the pins, the differential pin
@@ -251,9 +252,10 @@ Offset
 
 Each load is four parallel units of 2.85 um by 7.8 um, interleaved with end dummies, and every
 switch unit, sink and follower is its own instance with its own mismatch draw. The worst of 30
-samples at slow, -40 and 85 C, over both modes, is 6.30 mV against 30 mV on the extracted top.
+samples at slow, -40 and 85 C, over both modes, is 3.78 mV against 30 mV on the extracted top
+(whole run of commit 186f127), where it was 6.30 mV before the LP change.
 The 300-sample run on the schematic (``doc/offset.rst``) gives 2.8 mV sigma in HL and 8.5 mV
-worst.
+worst, on the core before the LP change.
 
 Mode settling
 -------------
@@ -283,8 +285,9 @@ Layout
 I/Q core
 --------
 
-The I/Q figures below come from the whole ``signoff run signoff/oshmix_iq.toml`` of
-2026-12-24, on the extracted I/Q core, unless a figure says otherwise.
+The I/Q figures below come from the whole ``signoff run signoff/oshmix_iq.toml`` of the
+clean-clone ``.ci/run`` of commit 186f127 on 2026-12-25, on the extracted I/Q core, unless a
+figure says otherwise.
 
 - Split. Each half quad takes the full quad's bottom switch row, half its sink and one 1 pF
   coupling unit a side. Two 1 pF branches, each in series with twice the source impedance, load
@@ -301,26 +304,26 @@ The I/Q figures below come from the whole ``signoff run signoff/oshmix_iq.toml``
   0.6 mA a side in each half quad's sink, 0.45 or 0.9 mA a side in each I/Q follower and 0.41
   or 0.58 mA in the bias with iref (the single core's block currents, schematic), 7.4 mA in LP
   and 13.5 mA in HL by hand. The power bench measures 13.53 mW in LP and 24.46 mW in HL, coils
-  included (``signoff sim signoff/oshmix_iq.toml`` at tt, slow and fast on 2026-12-25,
-  extracted), so LP sits 1.47 mW under its own 15 mW row and HL 1.54 mW under the 26 mW limit.
+  included, so LP sits 1.47 mW under its own 15 mW row and HL 1.54 mW under the 26 mW limit.
   The followers' sinks are 18 fingers where the single buffer has 24, so they take three
   quarters of the single core's follower current from the shared vb_buf in both modes, and the
   single core's bias serves both cores.
 - Buffer headroom. At the slow HL 1 dB point 1 kohm with 1 pF draws about 0.54 mA a side of
-  the 0.9 mA. The lowest buffer sink drain up to -20 dBm is 0.290 V at slow, the I/Q core's
+  the 0.9 mA. The lowest buffer sink drain up to -20 dBm is 0.291 V at slow, the I/Q core's
   lowest sink margin, against 0.15 V.
-- Balance. The two paths differ by at most 0.05 dB and 0.03 degrees at the three corners, which
-  gives 50.7 dB of image rejection at slow and 58.2 dB at tt. Mismatch dominates. Over the 60
-  runs at slow the worst is 43.3 dB against 35 dB, with a median of 51.9 dB. A hand
+- Balance. The two paths differ by at most 0.05 dB and 0.04 degrees at the three corners, which
+  gives 50.7 dB of image rejection at slow and 57.9 dB at tt. Mismatch dominates. Over the 60
+  runs at slow the worst is 42.6 dB against 35 dB, with a median of 51.5 dB. A hand
   estimate put the switch timing error near 0.7 ps a switch. We have not split the measured
   spread into its sources.
 - Offset. Each path keeps the single core's offset budget, and the doubled load's units match
-  as well as the single load's over their larger area. The worst of 60 runs is 10.38 mV and the
-  sigma over both paths and modes 3.11 mV, against 30 mV.
+  as well as the single load's over their larger area. The worst of 60 runs is 9.68 mV and the
+  sigma over both paths and modes 3.16 mV, against 30 mV. Before the LP change they were
+  10.38 and 3.11 mV.
 - Layout. The tank routes of each path add up to 108.1 um of 1.6 um metal2 and metal3, and the
   p routes of the two paths differ by 2.5 um (about 0.2 ohm), the spacing of gm_pair's tank
   pins. The channel's vss line carries both quads' sinks and all four followers, 6 mA at most,
   on 4.5 um of metal1. The extracted paths differ by 0.021 dB in LP gain at tt.
 - CPU. In the whole run, on the extracted core with the eight cores shared, iq_conversion took
-  about 110 s a corner, iq_compression about 310 s, power about 100 s, iq_mode 387 s at slow and
-  each iq_offset sample 66 s on average.
+  about 50 s a corner, iq_compression about 150 s, power about 45 s, iq_mode 286 s at slow and
+  each iq_offset sample 72 s on average (file times of the run folders).

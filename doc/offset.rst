@@ -12,6 +12,11 @@ distribution behind the 30.
 Results
 -------
 
+This run is of the core before the LP currents were cut back (followers at 1.2 mA in LP, now
+0.6 mA) and has not been repeated. In CI's 30 samples of the present core the worst is 3.78 mV
+(clean-clone ``.ci/run`` of commit 186f127, 2026-12-25, extracted), where the 30 samples of the
+earlier core gave 6.30 mV.
+
 From ``make offset300`` on 2026-12-24 (600 runs, schematic netlists, RF source at 0 V, LO on,
 mean of the differential IF over the last 10 ns of each mode's record).
 

@@ -25,9 +25,9 @@ zero IF. It hangs two half quads on the one transconductor's tank nodes, each wi
 load and IF buffer, and shares gm_pair and the bias block with `oshmix`. Each half quad is the
 full quad's bottom switch row with half the sink and one 1 pF coupling unit a side, into a load
 of twice the resistance, so each path keeps about the single core's gain, IF common mode and 1
-dB point (13.6 against 12.5 dB of LP gain at tt, from the two whole runs below, extracted). The
-I/Q buffer's sinks carry 0.9 mA a side where the single core's carry 1.2 mA, to hold the supply
-power under 26 mW.
+dB point (10.5 against 9.5 dB of LP gain at tt, from the two whole runs below, extracted). The
+I/Q buffer's sinks carry three quarters of the single core's follower current (0.9 against
+1.2 mA a side in HL, 0.45 against 0.6 mA in LP), to hold the supply power under 26 mW.
 
                               lo_i_p/n
                                  v
@@ -87,29 +87,32 @@ which CI runs. At that crossing the LP gain is 7.31 dB on `oshmix` and 8.09 dB o
 
 ## Results of the I/Q core
 
-The figures below come from one whole `signoff run signoff/oshmix_iq.toml` on 2026-12-24,
-which extracts the drawn I/Q core from its layout (capacitance only) and simulates that netlist
-at every corner. It ended SIGNOFF PASS, with the lo_q swap fault caught. The limits of the rows
-that the specification also sets for `oshmix` are the same, and the image rejection rows are the
-I/Q core's own.
+The figures below come from the whole `signoff run signoff/oshmix_iq.toml` of the same
+clean-clone `.ci/run` of commit 186f127 (2026-12-25), which extracts the drawn I/Q core from its
+layout (capacitance only) and simulates that netlist at every corner. It ended SIGNOFF PASS, with
+the lo_q swap fault caught. The limits of the rows that the specification also sets for `oshmix`
+are the same, and the image rejection, LP power and LP margin rows are the I/Q core's own.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Conversion gain, LP, lower path | at least 4 dB | 13.64 dB | 15.69 dB | 10.88 dB | extracted |
-| Conversion gain, HL, lower path | | 14.27 dB | 16.24 dB | 11.60 dB | extracted |
+| Conversion gain, LP, lower path | at least 4 dB, own row 6 dB | 10.49 dB | 12.67 dB | 7.67 dB | extracted |
+| Conversion gain, HL, lower path | | 14.13 dB | 16.14 dB | 11.38 dB | extracted |
 | Gain imbalance Q over I, larger mode | | 0.021 dB | 0.050 dB | 0.006 dB | extracted |
-| Q minus I phase, LP / HL | | 90.02 / 90.02 deg | 90.02 / 90.01 deg | 90.01 / 90.02 deg | extracted |
-| Image rejection from the I/Q balance, lower mode | at least 40 dB | 58.2 dB | 50.7 dB | 68.7 dB | extracted |
-| Image rejection, worst of 30 samples at -40 and 85 C, both modes | at least 35 dB | | 43.3 dB | | extracted |
-| Input P1dB, HL, lower path | at least -20 dBm | -12.88 dBm | -14.45 dBm | -11.50 dBm | extracted |
-| IF offset, worst of 30 samples at -40 and 85 C, both paths and modes | at most 30 mV | | 10.38 mV | | extracted |
-| Supply power, HL (coils included) | at most 26 mW | 24.79 mW | 19.15 mW | 28.53 mW | extracted |
-| Supply power, LP | | 20.74 mW | 16.01 mW | 23.91 mW | extracted |
-| Pair current over its mirror ratio | at most 1.10 | 1.003 | 0.938 | 1.080 | extracted |
-| Peak drain-source voltage of pair and cascodes up to P1dB | at most 1.95 V | 1.52 V | 1.27 V | 1.75 V | extracted |
-| Lowest sink drain, HL, up to -20 dBm at the pins | at least 0.15 V | 0.336 V | 0.290 V | 0.341 V | extracted |
-| Lowest quad sink drain, mismatch samples | at least 0.15 V | | 0.362 V | | extracted |
-| Mode settling, worse edge and path | at most 200 ns | | 20 ns | | extracted |
+| Q minus I phase, LP / HL | | 90.03 / 90.02 deg | 90.04 / 90.01 deg | 90.02 / 90.02 deg | extracted |
+| Image rejection from the I/Q balance, lower mode | at least 40 dB | 57.9 dB | 50.7 dB | 68.1 dB | extracted |
+| Image rejection, worst of 30 samples at -40 and 85 C, both modes | at least 35 dB | | 42.6 dB | | extracted |
+| Input P1dB, HL, lower path | at least -20 dBm | -12.66 dBm | -14.37 dBm | -11.24 dBm | extracted |
+| IF offset, worst of 30 samples at -40 and 85 C, both paths and modes | at most 30 mV | | 9.68 mV | | extracted |
+| Supply power, HL (coils included) | at most 26 mW | 24.46 mW | 18.96 mW | 27.94 mW | extracted |
+| Supply power, LP | own row, at most 15 mW | 13.53 mW | 10.45 mW | 15.56 mW | extracted |
+| Pair current over its mirror ratio | at most 1.10 | 0.993 | 0.927 | 1.069 | extracted |
+| Peak drain-source voltage of pair and cascodes up to P1dB | at most 1.95 V | 1.51 V | 1.26 V | 1.74 V | extracted |
+| Lowest sink drain, HL, up to -20 dBm at the pins | at least 0.15 V | 0.338 V | 0.291 V | 0.343 V | extracted |
+| Lowest quad sink drain, mismatch samples | at least 0.15 V | | 0.365 V | | extracted |
+| Mode settling, worse edge and path | at most 200 ns | | 90 ns | | extracted |
+
+Before the LP currents were cut back, the whole I/Q run of 2026-12-24 gave 13.64, 15.69 and
+10.88 dB of LP gain and 20.74 mW in LP at tt.
 
 The power limit applies at tt only, and the fast-corner HL power is listed for reference. The
 image rejection is \|I - jQ\|^2 over \|I + jQ\|^2 with I and Q the complex IF amplitudes, and it keeps
@@ -272,11 +275,12 @@ The power bench and `make modes` measure only the total.
 
 | Figure, tt, extracted, lower path | LP | HG | LG | HL |
 |---|---|---|---|---|
-| Gain | IQ_GAIN_LP | 13.69 dB | 10.92 dB | IQ_GAIN_HL |
-| Input P1dB | | -18.51 dBm | -9.21 dBm | IQ_P1DB_HL |
-| Power | IQ_POWER_LP | 18.71 mW | 19.28 mW | IQ_POWER_HL |
+| Gain | 10.49 dB | 13.69 dB | 10.92 dB | 14.13 dB |
+| Input P1dB | | -18.51 dBm | -9.21 dBm | -12.66 dBm |
+| Power | 13.53 mW | 18.71 mW | 19.28 mW | 24.46 mW |
 
-LP and HL are from the whole I/Q run and HG and LG from `make modes`, both of 2026-12-25.
+LP and HL are from the whole I/Q run and HG and LG from `make modes`, both of 2026-12-25. The
+LP P1dB of the I/Q core has not been run.
 
 ## Layout of the repository
 
@@ -308,38 +312,35 @@ LP and HL are from the whole I/Q run and HG and LG from `make modes`, both of 20
 
 ## CPU time
 
-Each figure is the wall time of one run on the extracted top, taken from the last whole
-`signoff run signoff/oshmix.toml` while the runs shared the eight cores. Every ngspice process
-runs one thread. The model bench runs its two modes as two processes at once, so it holds two
-cores while signoff counts one, and the other runs of that whole run took up to twice their
-time alone.
+Each figure is the wall time of one run on the extracted top in the clean-clone `.ci/run` of
+commit 186f127 (2026-12-25), from its deck to its figures as the run folder's file times give
+them, while the runs shared the eight cores. Every ngspice process runs one thread. The model
+bench runs three transistor processes at once (the LP and HL sweeps and the mixed settings), so
+it holds three cores while signoff counts one. Datasheet sweeps ran beside that `.ci/run` for
+its first half, so these times are upper bounds.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conversion | 72 s | 79 s | 75 s |
-| compression | 269 s | 254 s | 258 s |
-| mode | 595 s | 586 s | 609 s |
-| power | 102 s | 120 s | 117 s |
-| headroom | 127 s | 121 s | 91 s |
-| model (two processes) | 359 s | 344 s | 354 s |
-| offset (60 runs, slow only) | | 4,121 s | |
+| conversion | 74 s | 69 s | 74 s |
+| compression | 188 s | 182 s | 192 s |
+| mode | 430 s | 441 s | 449 s |
+| power | 90 s | 116 s | 118 s |
+| headroom | 109 s | 99 s | 70 s |
+| model (three processes) | 318 s | 297 s | 305 s |
+| offset (60 runs, slow only) | | 3,040 s | |
 
-The I/Q core's whole `signoff run signoff/oshmix_iq.toml` of 2026-12-24 took 19.0 minutes on
-8 cores (101 CPU-minutes), 17.5 of them for its benches and 1.5 for the lo_q fault. Its benches
+The single core's configuration took 926 s of benches and 143 s for its two planted faults.
+The I/Q core's configuration took 892 s of benches and 52 s for the lo_q fault, and its benches
 took, on the extracted I/Q core:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| iq_conversion | 109 s | 116 s | 109 s |
-| iq_compression | 318 s | 307 s | 301 s |
-| power | 113 s | 102 s | 93 s |
-| iq_mode (slow only) | | 387 s | |
-| iq_offset (60 runs, slow only) | | 3,933 s | |
+| iq_conversion | 49 s | 50 s | 50 s |
+| iq_compression | 154 s | 143 s | 154 s |
+| power | 49 s | 42 s | 42 s |
+| iq_mode (slow only) | | 286 s | |
+| iq_offset (60 runs, slow only) | | 4,329 s | |
 
-The single core's whole run, with its two planted faults, took 24.6 minutes on 8 cores: 20.6 minutes of
-benches and 3.9 minutes for the faults. Before the model bench the same run took 12.8 minutes.
-`.ci/run` on a clean clone with an empty HOME, with the layout built from source, the 13
-configurations of both cores and all four planted faults, took 51.1 minutes on 8 cores
-(3,066 s, 2026-12-25), and every configuration ended SIGNOFF PASS. The I/Q core's
-configuration took 21.5 minutes of it (1,205 s of benches, 83 s for its fault), and its figures
-equal those of the whole run above.
+`.ci/run` on that clean clone with an empty HOME, with the layout built from source, the 14
+configurations of both cores and all four planted faults, took 39.9 minutes on 8 cores
+(206 CPU-minutes), and every configuration ended SIGNOFF PASS.
