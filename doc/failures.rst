@@ -353,3 +353,13 @@ Bias channel runs after the mirror change
   the quad pass switch's mode_quad_on run below it.
 - Fix: the mirror legs start 1 um further right.
 - Run: ``make layout``, bias script, 2026-12-25.
+
+Swept parameter refused in the mode-edge deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: ``signoff sim sweeps/modes.toml mode_edges ... --at flip=1,2,3`` refused the deck
+  with "never uses {flip}", although the end levels gm1 and quad1 were written in flip.
+- Cause: signoff, checking that a deck uses each swept parameter, reads a ``.param`` value only
+  up to its first space, and the expressions had spaces around their operators.
+- Fix: the expressions are written without spaces, with a comment in the deck saying why.
+- Run: ``make mode-edges`` on the schematic while the deck was written, 2026-12-25.
