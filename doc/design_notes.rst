@@ -114,8 +114,8 @@ Low-power mode
 --------------
 
 The receiver spends most of its time waiting in LP, so LP spends the gain that HL does not
-need. The levers, by gain lost per mW saved, all at tt on the schematic with the extracted tank
-wiring added as wire loads:
+need. The levers, each tried alone at tt on the schematic with the extracted tank wiring added
+as wire loads:
 
 - Followers. Halving their LP current from 1.2 to 0.6 mA a side saves 2.3 mW for 0.5 dB. At
   the LP 1 dB point the IF is about 0.2 V differential peak, which 1 kohm with 1 pF at 100 MHz
@@ -123,8 +123,10 @@ wiring added as wire loads:
   mode_quad restores 1.2 mA for the HL 1 dB point.
 - Pair. 2.0 mA a side in place of 3.0 mA saves 3.6 mW for 2.3 dB. gm/ID rises only from 15.1 to
   16.9 /V at the lower density, so the gain follows the current closely.
-- Quad sinks. 0.4 mA a side in place of 0.6 mA would save 0.8 mW for about 0.5 dB, and would
-  move vb_lo and the LP compression point with it. We kept 0.6 mA.
+- Quad sinks. 0.4 mA a side in place of 0.6 mA would save 0.8 mW for 0.3 dB (0.45 dB at fast).
+  That costs less gain per mW than the pair, but it moves the vb_lo replica's density and the
+  LP compression point with it. The followers and the pair alone meet the 13 mW row with
+  0.6 mW to spare, so we kept 0.6 mA.
 
 Together the first two take LP from 18.44 to 12.36 mW on the single core and from 20.74 to
 13.53 mW on the I/Q core at tt, and leave the lowest LP gain at 6.97 dB (single core, fast)
