@@ -58,7 +58,8 @@ Ports
      - 50 uA reference current into the pin
    * - mode_gm, mode_quad
      - in
-     - static CMOS levels, 1 raises the transconductor or the quad current
+     - static CMOS levels, 1 on mode_gm raises the transconductor current, 1 on mode_quad the quad
+       and follower currents
 
 The pin capacitances are the fitted model's ``cin`` and ``clo`` at tt (model bench, below).
 The tank pins sit between gm_pair and the quad because a route to the core's edge would add

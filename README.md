@@ -230,7 +230,7 @@ Each datasheet target redraws its plot in `doc/datasheet/`.
 | tank_p, tank_n | inout | cascode drains, off-core 6 nH coils to vdd, labelled inside the core |
 | if_p, if_n | out | buffered IF into 1 kohm and 1 pF differential |
 | iref | in | 50 uA reference current into the pin |
-| mode_gm, mode_quad | in | static CMOS levels, 1 raises the transconductor or quad current |
+| mode_gm, mode_quad | in | static CMOS levels, 1 on mode_gm raises the transconductor current, 1 on mode_quad the quad and follower currents |
 
 The two mode pins give four settings. mode_gm steps the pair current, and mode_quad steps the
 quad sinks, the LO bias and the followers. The figures are extracted, at tt and 1.8 V, with the
@@ -343,4 +343,8 @@ took, on the extracted I/Q core:
 
 `.ci/run` on that clean clone with an empty HOME, with the layout built from source, the 14
 configurations of both cores and all four planted faults, took 39.9 minutes on 8 cores
-(206 CPU-minutes), and every configuration ended SIGNOFF PASS.
+(206 CPU-minutes) with the datasheet sweeps beside it, and every configuration ended SIGNOFF
+PASS. A second clean-clone run, of commit 8d616f2 (the same circuits, benches and
+configurations with later documents) and with nothing else running, took 32.5 minutes
+(173 CPU-minutes), ended SIGNOFF PASS for all 14 configurations with all four faults caught,
+and gave the same figures as the first.
