@@ -127,7 +127,10 @@ The currents a side are the values the mirror ratios set. The figures are extrac
 1.8 V, with the gain at -30 dBm and P1dB and power at the pins and coils included as in the
 sign-off benches. LP and HL gain and power are from the whole run, their P1dB from
 ``make gain-power``, and HG and LG from ``make modes`` (``sweeps/modes.toml``, a gain sweep
-after a power window in each mixed setting), all on 2026-12-25. The three corners:
+after a power window in each mixed setting), all on 2026-12-25. In those records the supply
+power over 25.5 to 30, 30 to 35 and 35 to 40 ns agrees within 0.01 mW, and the gain of the
+steps from -36 to -30 dBm within 0.03 dB, the HG steps falling slowly into compression. The
+three corners:
 
 .. list-table::
    :header-rows: 1
@@ -903,6 +906,9 @@ scipy, writes ``oshmix_fit.lib`` into its run folder, compiles the model and run
 fixture. The gain error is the largest difference between model and transistors at any step up
 to the transistors' 1 dB point. The same bench runs HG and LG at -30 dBm on the transistors and
 on the model and prints the worse difference, which the own row model_gain_mixed holds to 1 dB.
+Its transistor gains are read over 30 to 40 ns. The same deck run to 60 ns on the extracted core
+at tt and fast gave the 40 to 50 and 50 to 60 ns windows within 0.004 dB of that one
+(2026-12-25).
 
 .. list-table::
    :header-rows: 1

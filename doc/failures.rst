@@ -354,6 +354,21 @@ Bias channel runs after the mirror change
 - Fix: the mirror legs start 1 um further right.
 - Run: ``make layout``, bias script, 2026-12-25.
 
+Model blend missing the mixed settings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: checked against transistor runs of HG and LG at -30 dBm, the model's gain missed by
+  1.21, 1.09 and 1.44 dB at tt, slow and fast (extracted), over the 1 dB the model is held to in
+  LP and HL.
+- Cause: the model took the whole LP-to-HL change of a1 from mode_gm, although mode_quad's
+  quad, load and follower currents carry part of it. No transistor run had checked the mixed
+  settings.
+- Fix: mode_gm takes the pair's own transconductance step, read at each corner from a DC sweep
+  of one pair finger at the two measured tank currents, and mode_quad the rest; the pair keeps
+  its a3/a1. The worst error is now 0.26 dB (fast, HG), held by the own row model_gain_mixed.
+- Run: ``signoff sim signoff/oshmix.toml model`` at tt, slow and fast with the old and the new
+  model source, 2026-12-25.
+
 Swept parameter refused in the mode-edge deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
