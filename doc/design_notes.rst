@@ -114,8 +114,11 @@ Low-power mode
 --------------
 
 The receiver spends most of its time waiting in LP, so LP spends the gain that HL does not
-need. The levers, each tried alone at tt on the schematic with the extracted tank wiring added
-as wire loads:
+need. The levers were each tried alone at tt with the conversion and power benches
+(``signoff sim --schematic``) on copies of the project whose bias netlist had the leg fingers
+changed and whose fixture carried 170 fF a tank node for the extracted wiring, on 2026-12-25.
+Those copies are not kept. Without the LP change the same set-up read 12.50 dB and 18.43 mW
+against the extracted 12.54 dB and 18.44 mW.
 
 - Followers. Halving their LP current from 1.2 to 0.6 mA a side saves 2.3 mW for 0.5 dB. At
   the LP 1 dB point the IF is about 0.2 V differential peak, which 1 kohm with 1 pF at 100 MHz
