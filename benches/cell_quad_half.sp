@@ -8,8 +8,8 @@ Half quad conversion gain, two half quads on one tank, each from the tank to its
 * second quad on the same LO would not load the tank as the I/Q core does.
 xquad_i tank_p tank_n lo_p lo_n ifc_i_p ifc_i_n vb_lo vb_sink 0 quad_half
 xquad_q tank_p tank_n lo_q_p lo_q_n ifc_q_p ifc_q_n vb_lo vb_sink 0 quad_half
-Vlo_q_p lo_q_src_p 0 dc 0 sin(0 {lo_emf/2} {f_lo} 0 0 -90)
-Vlo_q_n lo_q_src_n 0 dc 0 sin(0 {-lo_emf/2} {f_lo} 0 0 -90)
+Vlo_q_p lo_q_src_p 0 dc {-lo_emf/2} sin(0 {lo_emf/2} {f_lo} 0 0 -90)
+Vlo_q_n lo_q_src_n 0 dc {lo_emf/2} sin(0 {-lo_emf/2} {f_lo} 0 0 -90)
 Rlo_q_p lo_q_src_p lo_q_p 50
 Rlo_q_n lo_q_src_n lo_q_n 50
 

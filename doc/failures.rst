@@ -318,12 +318,38 @@ Main job ran every bench over the mismatch samples
 - Symptom: ``make sim`` took 37 minutes on 8 cores where the longest bench takes about 10, and
   every bench folder held six sample runs beside its tt run.
 - Cause: given ``--samples 6`` for the offset benches, ``signoff sim`` runs every bench of the
-  call over the samples, although its help says the option applies to the rows that have
-  samples. The table printed the tt runs alone, so the extra runs were not seen there.
+  call over the samples, including benches whose rows have none. ``signoff help spec`` gives
+  the option as ``--samples 0|300`` and does not say which benches it applies to. The table
+  printed the tt runs alone, so the extra runs were not seen there.
 - Fix: each core's benches without mismatch rows run in their own call with ``--samples 0``,
   and the mismatch bench in a second call with six samples. ``tools/figure_table.py`` reads
   both run folders into one table. ``make sim`` then took 10.2 minutes.
 - Run: ``make sim`` on 2026-12-24 and again on 2026-12-25.
+
+I/Q balance read before it had settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: the I/Q benches projected over 30 to 40 ns and gave 57.9 dB of image rejection at
+  tt and 50.7 dB at slow (extracted, CI run of 2026-12-25). In 10 ns windows of one 120 ns LP
+  record at tt the gain imbalance reads -0.125 dB from 20 ns, -0.022 dB from 30 ns, -0.004 dB
+  from 40 ns and under 0.001 dB from 50 ns, and the rejection climbs from 57.9 to 92 dB. At
+  slow the same windows give 50.7 dB from 30 ns and 72.8 dB from 50 ns.
+- Cause: the switch gates reach vb_lo through 10 kohm and the LO through 1 pF, so each gate's
+  DC level relaxes with a time constant near 10 ns after the LO starts. The two quads start
+  at different LO phases (I at a zero crossing, Q at a peak) and so relax from different
+  states. With the bias resistors cut to 1 kohm in a scratch copy (schematic, tt, LP) the
+  imbalance over 10 to 20 ns fell from -1.34 to -0.009 dB, while the IF common mode kept its
+  slower tail, equal on both paths. Starting both LOs 45 degrees from a crossing left the
+  tail about as long. The fixture also stepped the Q LO at t = 0, since its sources had
+  ``dc 0`` and a -90 degree phase.
+- Fix: every LO source starts at its own t = 0 value, the I/Q records run to 70 ns, and each
+  balance figure is read over 60 to 70 ns only once the window over 50 to 60 ns gives the same
+  gain imbalance within 0.005 dB and phase within 0.02 degrees, or the bench fails with that
+  message. Those two steps set a floor of 69.46 dB, and a rejection above it is printed at
+  the floor. The nominal rejection row rose from 40 to 60 dB and the mismatch row from 35 to
+  40 dB.
+- Run: scratch ``signoff sim signoff/oshmix_iq.toml`` of a 120 ns LP record at tt and slow,
+  extracted, and of 80 ns records on the schematic with 10 and 1 kohm, 2026-12-25.
 
 Low-power mode failures
 -----------------------

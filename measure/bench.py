@@ -8,7 +8,10 @@ from measure.waveform import EDGE_TOLERANCE, MeasureError, read
 
 RF_HZ = 2.4e9
 IF_HZ = 100e6
+LO_HZ = RF_HZ - IF_HZ
 SOURCE_OHM = 100.0  # differential RF source
+IF_LOAD_OHM = 1000.0  # differential IF load
+LO_DBM = 0.0  # available power of the fixture's LO source
 NS = 1e-9
 
 
@@ -45,6 +48,28 @@ def gain_db(wave, start, stop, rf_hz=RF_HZ, output="vif"):
 def input_power_dbm(wave, start, stop):
     amplitude = rf_amplitude(wave, start, stop)
     return 10.0 * math.log10(amplitude**2 / (2.0 * SOURCE_OHM) / 1e-3)
+
+
+def tone_dbm(wave, column, frequency, start, stop, ohm):
+    """Power of one tone of a differential voltage referred to a resistance."""
+    amplitude = abs(wave.project(column, frequency, start, stop))
+    if amplitude == 0.0:
+        raise MeasureError(
+            f"{wave.path.name}: no {frequency / 1e9:g} GHz tone on {column} in {start / NS:g} to {stop / NS:g} ns"
+        )
+    return 10.0 * math.log10(amplitude**2 / (2.0 * ohm) / 1e-3)
+
+
+# ISOLATION
+
+def isolation(wave, start, stop, outputs=("vif",)):
+    """LO at the RF pins and LO and RF at each IF output, in dB below the LO or the RF at the pins."""
+    rf_dbm = input_power_dbm(wave, start, stop)
+    figures = {"lo_rf": LO_DBM - tone_dbm(wave, "vrf", LO_HZ, start, stop, SOURCE_OHM)}
+    for output in outputs:
+        figures["lo_if", output] = LO_DBM - tone_dbm(wave, output, LO_HZ, start, stop, IF_LOAD_OHM)
+        figures["rf_if", output] = rf_dbm - tone_dbm(wave, output, RF_HZ, start, stop, IF_LOAD_OHM)
+    return figures
 
 
 # WORST OF

@@ -7,6 +7,10 @@ from measure.waveform import MeasureError
 
 OUTPUTS = ("vif_i", "vif_q")
 
+# Two consecutive windows must give the same balance to within these steps.
+SETTLED_DB = 0.005
+SETTLED_DEG = 0.02
+
 
 # PHASORS
 
@@ -59,3 +63,37 @@ def phase_deg(i, q):
         raise MeasureError("phase of a zero phasor")
     difference = math.degrees(np.angle(q * np.conj(i)))
     return 180.0 if difference <= -180.0 else difference
+
+
+# SETTLING
+
+def balance_floor_db():
+    """Image rejection of a pair whose imbalance and phase error are the settling check's own steps.
+    A settled figure above it cannot be told from it."""
+    ratio, error = 10 ** (SETTLED_DB / 20), math.radians(SETTLED_DEG)
+    return 10.0 * math.log10((1 + ratio**2 + 2 * ratio * math.cos(error)) / (1 + ratio**2 - 2 * ratio * math.cos(error)))
+
+
+def at_floor(irr):
+    """Image rejection limited to the settling floor, keeping its sign. An infinite ratio stays
+    infinite, since no simulated pair is exactly balanced."""
+    if not math.isfinite(irr):
+        return irr
+    return math.copysign(min(abs(irr), balance_floor_db()), irr)
+
+
+def settled_phasors(wave, start, stop):
+    """I and Q phasors over a window, once the window of the same length before it gives the same
+    gain imbalance and phase."""
+    length = stop - start
+    earlier = phasors(wave, start - length, start)
+    later = phasors(wave, start, stop)
+    gain_step = imbalance_db(*later) - imbalance_db(*earlier)
+    phase_step = (phase_deg(*later) - phase_deg(*earlier) + 180.0) % 360.0 - 180.0
+    if abs(gain_step) > SETTLED_DB or abs(phase_step) > SETTLED_DEG:
+        raise MeasureError(
+            f"{wave.path.name}: I/Q balance not settled, from {(start - length) / NS:g}-{start / NS:g} ns "
+            f"to {start / NS:g}-{stop / NS:g} ns the gain imbalance moved {gain_step:+.4f} dB and the phase "
+            f"{phase_step:+.4f} deg (at most {SETTLED_DB:g} dB and {SETTLED_DEG:g} deg)"
+        )
+    return later

@@ -7,26 +7,28 @@ MODES = ("lp", "hl")
 
 
 def options(parser):
-    bench.window_option(parser, (30.0, 40.0))
+    bench.window_option(parser, (60.0, 70.0))
 
 
-def figures(folder, window_ns=(30.0, 40.0)):
+def figures(folder, window_ns=(60.0, 70.0)):
     start, stop = window_ns[0] * NS, window_ns[1] * NS
     gains = {}
     imbalance = {}
     phase = {}
     irr = {}
+    isolation = {}
     for mode in MODES:
         wave = bench.load(folder, f"iq_conversion_{mode}.txt", ["vrf", *iq.OUTPUTS])
         for path, output in zip("iq", iq.OUTPUTS):
             gains[path, mode] = bench.gain_db(wave, start, stop, output=output)
 
-        i, q = iq.phasors(wave, start, stop)
+        i, q = iq.settled_phasors(wave, start, stop)
         imbalance[mode] = iq.imbalance_db(i, q)
         phase[mode] = iq.phase_deg(i, q)
-        irr[mode] = iq.irr_db(i, q)
+        irr[mode] = iq.at_floor(iq.irr_db(i, q))
+        isolation[mode] = bench.isolation(wave, start, stop, iq.OUTPUTS)
 
-    return {
+    figures = {
         "gain_i_lp_db": gains["i", "lp"],
         "gain_q_lp_db": gains["q", "lp"],
         "gain_i_hl_db": gains["i", "hl"],
@@ -42,7 +44,17 @@ def figures(folder, window_ns=(30.0, 40.0)):
         "irr_lp_db": irr["lp"],
         "irr_hl_db": irr["hl"],
         "irr_db": min(irr.values()),
+        "irr_floor_db": iq.balance_floor_db(),
     }
+    for mode in MODES:
+        figures[f"lo_rf_{mode}_db"] = isolation[mode]["lo_rf"]
+        for path, output in zip("iq", iq.OUTPUTS):
+            figures[f"lo_if_{path}_{mode}_db"] = isolation[mode]["lo_if", output]
+            figures[f"rf_if_{path}_{mode}_db"] = isolation[mode]["rf_if", output]
+    figures["lo_rf_db"] = min(isolation[mode]["lo_rf"] for mode in MODES)
+    for name in ("lo_if", "rf_if"):
+        figures[f"{name}_db"] = min(isolation[mode][name, output] for mode in MODES for output in iq.OUTPUTS)
+    return figures
 
 
 def main(argv=None):

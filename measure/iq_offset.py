@@ -9,7 +9,7 @@ MODES = ("lp", "hl")
 
 def options(parser):
     parser.add_argument("--window-ns", type=float, default=10.0,
-                        help="length of the window at the end of each record, a whole IF period")
+                        help="length of the window at the end of each record, a whole IF period; the window before it checks the settling")
 
 
 def figures(folder, window_ns=10.0):
@@ -23,7 +23,7 @@ def figures(folder, window_ns=10.0):
         for path, output in zip("iq", iq.OUTPUTS):
             offsets[path, mode] = wave.mean(output, start, stop)
         margins.append(bench.lowest_of([wave], SINK_COLUMNS, start, stop))
-        irr[mode] = iq.irr_db(*iq.phasors(wave, start, stop))
+        irr[mode] = iq.at_floor(iq.irr_db(*iq.settled_phasors(wave, start, stop)))
 
     return {
         "offset_i_lp_mv": offsets["i", "lp"] * 1e3,
@@ -35,6 +35,7 @@ def figures(folder, window_ns=10.0):
         "irr_lp_db": irr["lp"],
         "irr_hl_db": irr["hl"],
         "irr_db": min(irr.values()),
+        "irr_floor_db": iq.balance_floor_db(),
     }
 
 

@@ -24,21 +24,28 @@ def write(path, time, **columns):
     np.savetxt(path, table, fmt="%.9e", header=" ".join(names), comments="")
 
 
-def mixer_record(path, time, gain, rf_amplitude=0.05, **columns):
-    """RF in and IF out with LO leakage and a DC level on the output, gain linear (scalar or per sample)."""
-    vrf = tone(time, rf_amplitude, RF_HZ, 0.3)
-    vif = tone(time, gain * rf_amplitude, IF_HZ, -1.1) + tone(time, 0.02, LO_HZ) + 0.01
+def mixer_record(path, time, gain, rf_amplitude=0.05, lo_rf=1e-3, lo_if=0.02, rf_if=1e-3, **columns):
+    """RF in and IF out with LO leakage at both, RF at the output and a DC level on it, gain linear
+    (scalar or per sample), leaks as peak amplitudes."""
+    vrf = tone(time, rf_amplitude, RF_HZ, 0.3) + tone(time, lo_rf, LO_HZ, 2.2)
+    vif = tone(time, gain * rf_amplitude, IF_HZ, -1.1) + tone(time, lo_if, LO_HZ) + tone(time, rf_if, RF_HZ, -0.4) + 0.01
     write(path, time, vrf=vrf, vif=vif, **columns)
 
 
 def iq_record(path, time, gain_i, gain_q, phase_error_deg=0.0, lead_deg=90.0, offset_i=0.01, offset_q=-0.004,
-              rf_amplitude=0.05, rf_hz=RF_HZ, **columns):
+              rf_amplitude=0.05, rf_hz=RF_HZ, lo_rf=1e-3, lo_if=(0.02, 0.015), rf_if=(1e-3, 2e-3),
+              tail_db=0.0, tail_deg=0.0, tau=6 * NS, **columns):
     """RF in and I and Q IF out, Q leading I by lead_deg plus phase_error_deg, each output with
-    LO leakage and its own DC level, gains linear (scalar or per sample)."""
-    lead = np.radians(lead_deg + phase_error_deg)
-    vrf = tone(time, rf_amplitude, rf_hz, 0.3)
-    vif_i = tone(time, gain_i * rf_amplitude, IF_HZ, -1.1) + tone(time, 0.02, LO_HZ) + offset_i
-    vif_q = tone(time, gain_q * rf_amplitude, IF_HZ, -1.1 + lead) + tone(time, 0.015, LO_HZ, 1.9) + offset_q
+    LO and RF leakage and its own DC level, gains linear (scalar or per sample). The Q gain and
+    phase may start off by tail_db and tail_deg and settle exponentially with tau."""
+    settling = np.exp(-time / tau)
+    lead = np.radians(lead_deg + phase_error_deg + tail_deg * settling)
+    gain_q = gain_q * 10 ** (tail_db * settling / 20)
+    vrf = tone(time, rf_amplitude, rf_hz, 0.3) + tone(time, lo_rf, LO_HZ, 2.2)
+    vif_i = (tone(time, gain_i * rf_amplitude, IF_HZ, -1.1) + tone(time, lo_if[0], LO_HZ)
+             + tone(time, rf_if[0], RF_HZ, -0.4) + offset_i)
+    vif_q = (tone(time, gain_q * rf_amplitude, IF_HZ, -1.1 + lead) + tone(time, lo_if[1], LO_HZ, 1.9)
+             + tone(time, rf_if[1], RF_HZ, 0.8) + offset_q)
     write(path, time, vrf=vrf, vif_i=vif_i, vif_q=vif_q, **columns)
 
 

@@ -90,3 +90,47 @@ def test_phasors_need_both_tones(tmp_path):
     wave = bench.load(tmp_path, "record.txt", iq.OUTPUTS)
     with pytest.raises(MeasureError, match="no IF tone on vif_q"):
         iq.phasors(wave, 30 * NS, 40 * NS)
+
+
+# SETTLING
+
+def test_floor_of_the_settling_steps():
+    # 0.005 dB and 0.02 degrees give a mirror about 3.3e-4 of the wanted sideband
+    assert iq.balance_floor_db() == pytest.approx(69.46, abs=0.01)
+
+
+@pytest.mark.parametrize("irr, expected", [(75.0, 69.46), (-82.0, -69.46), (45.0, 45.0), (-30.0, -30.0)])
+def test_floor_keeps_the_sign(irr, expected):
+    assert iq.at_floor(irr) == pytest.approx(expected, abs=0.01)
+
+
+def test_infinite_ratio_is_not_floored():
+    assert iq.at_floor(math.inf) == math.inf
+
+
+def settling_wave(tmp_path, **tail):
+    time = uneven_time(70 * NS)
+    iq_record(tmp_path / "record.txt", time, 2.0, 2.0 * 10 ** (0.05 / 20), phase_error_deg=0.3, tau=10 * NS, **tail)
+    return bench.load(tmp_path, "record.txt", ["vrf", *iq.OUTPUTS])
+
+
+def test_settled_pair_gives_the_later_window(tmp_path):
+    wave = settling_wave(tmp_path, tail_db=1.0, tail_deg=5.0)
+    i, q = iq.settled_phasors(wave, 60 * NS, 70 * NS)
+    assert (i, q) == iq.phasors(wave, 60 * NS, 70 * NS)
+    # the later window's mean tail is exp(-6) - exp(-7) = 0.00157 of the start's
+    assert iq.imbalance_db(i, q) == pytest.approx(0.05 + 0.0016, abs=0.0003)
+    assert iq.phase_deg(i, q) == pytest.approx(90.3 + 0.0078, abs=0.001)
+
+
+@pytest.mark.parametrize("tail", [{"tail_db": 3.0}, {"tail_db": -3.0}, {"tail_deg": 10.0}, {"tail_deg": -10.0}])
+def test_unsettled_pair_fails(tmp_path, tail):
+    wave = settling_wave(tmp_path, **tail)
+    with pytest.raises(MeasureError, match="I/Q balance not settled, from 50-60 ns to 60-70 ns"):
+        iq.settled_phasors(wave, 60 * NS, 70 * NS)
+
+
+def test_settling_window_must_be_covered(tmp_path):
+    wave = settling_wave(tmp_path)
+    with pytest.raises(MeasureError, match="not covered"):
+        iq.settled_phasors(wave, 5 * NS, 15 * NS)

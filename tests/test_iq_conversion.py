@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import iq, iq_conversion
+from measure.iq_conversion import MODES
 from synthetic import NS, garble_row, iq_record, rename_column, uneven_time
 
 
@@ -13,7 +14,7 @@ def irr_db(gain_i, gain_q, phase_error_deg):
 
 
 def records(folder, lp, hl):
-    time = uneven_time(40 * NS)
+    time = uneven_time(70 * NS)
     iq_record(folder / "iq_conversion_lp.txt", time, *lp)
     iq_record(folder / "iq_conversion_hl.txt", time, *hl)
 
@@ -49,7 +50,7 @@ def test_worst_either_order(tmp_path, lp, hl):
 
 
 def test_swapped_lo_reads_negative(tmp_path):
-    time = uneven_time(40 * NS)
+    time = uneven_time(70 * NS)
     iq_record(tmp_path / "iq_conversion_lp.txt", time, 2.5, 2.5, 0.5)
     iq_record(tmp_path / "iq_conversion_hl.txt", time, 2.5, 2.5, 0.5, lead_deg=-90.0)
     figures = iq_conversion.figures(tmp_path)
@@ -91,3 +92,45 @@ def test_prints_figures(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == list(iq_conversion.figures(tmp_path))
     assert np.isclose(float(lines[5].split(" = ")[1]), 20 * math.log10(1.8), atol=0.03)
+
+
+# SETTLING AND ISOLATION
+
+@pytest.mark.parametrize("tail", [{"tail_db": 3.0}, {"tail_deg": -10.0}])
+def test_unsettled_balance_fails(tmp_path, capsys, tail):
+    time = uneven_time(70 * NS)
+    iq_record(tmp_path / "iq_conversion_lp.txt", time, 2.5, 2.5, 0.5)
+    iq_record(tmp_path / "iq_conversion_hl.txt", time, 2.5, 2.5, 0.5, tau=10 * NS, **tail)
+    assert iq_conversion.main(["--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "iq_conversion_hl.txt: I/Q balance not settled" in captured.err
+
+
+def test_settled_balance_at_the_floor(tmp_path):
+    time = uneven_time(70 * NS)
+    iq_record(tmp_path / "iq_conversion_lp.txt", time, 2.5, 2.5, 0.0)
+    iq_record(tmp_path / "iq_conversion_hl.txt", time, 2.5, 2.5, 0.01)
+    figures = iq_conversion.figures(tmp_path)
+    assert figures["irr_lp_db"] == pytest.approx(69.46, abs=0.01)
+    assert figures["irr_hl_db"] == pytest.approx(69.46, abs=0.01)
+    assert figures["irr_floor_db"] == pytest.approx(69.46, abs=0.01)
+
+
+@pytest.mark.parametrize("worse_mode", ["lp", "hl"])
+@pytest.mark.parametrize("worse_output", [0, 1])
+def test_worse_isolation_any_position(tmp_path, worse_mode, worse_output):
+    time = uneven_time(70 * NS)
+    for mode in MODES:
+        lo_if, rf_if = [0.01, 0.01], [1e-3, 1e-3]
+        lo_rf = 1e-3
+        if mode == worse_mode:
+            lo_if[worse_output], rf_if[worse_output], lo_rf = 0.02, 4e-3, 2e-3
+        iq_record(tmp_path / f"iq_conversion_{mode}.txt", time, 2.5, 2.5, lo_rf=lo_rf, lo_if=lo_if, rf_if=rf_if)
+    figures = iq_conversion.figures(tmp_path)
+    path = "iq"[worse_output]
+    assert figures["lo_rf_db"] == pytest.approx(53.01 - 6.02, abs=0.02)
+    assert figures["lo_if_db"] == pytest.approx(36.99, abs=0.02)
+    assert figures["rf_if_db"] == pytest.approx(43.98 - 12.04, abs=0.02)
+    assert figures[f"lo_if_{path}_{worse_mode}_db"] == pytest.approx(36.99, abs=0.02)
+    assert figures[f"lo_rf_{worse_mode}_db"] == pytest.approx(53.01 - 6.02, abs=0.02)

@@ -19,7 +19,7 @@ def rejection_db(wanted, image):
 
 
 def records(folder, mode, wanted, image):
-    time = uneven_time(40 * NS)
+    time = uneven_time(70 * NS)
     gain_i, gain_q, error, amplitude = wanted
     iq_record(folder / f"iq_image_wanted_{mode}.txt", time, gain_i, gain_q, error, rf_amplitude=amplitude)
     gain_i, gain_q, error, amplitude = image
@@ -52,7 +52,7 @@ def test_lower_mode_either_order(tmp_path, image_lp, image_hl):
 
 def test_image_on_the_wanted_side_reads_negative(tmp_path):
     # swapped LOs, so the wanted tone comes out with Q lagging and the image with Q leading
-    time = uneven_time(40 * NS)
+    time = uneven_time(70 * NS)
     for mode in ("lp", "hl"):
         iq_record(tmp_path / f"iq_image_wanted_{mode}.txt", time, 2.5, 2.5, 1.0, lead_deg=-90.0)
         iq_record(tmp_path / f"iq_image_image_{mode}.txt", time, 2.5, 2.5, 1.0, rf_hz=IMAGE_HZ)
@@ -79,3 +79,13 @@ def test_bad_record_fails(tmp_path, capsys, fault, words):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert all(word in captured.err for word in words)
+
+
+def test_unsettled_image_run_fails(tmp_path, capsys):
+    records(tmp_path, "lp", WANTED, CLOSE)
+    records(tmp_path, "hl", WANTED, WIDE)
+    time = uneven_time(70 * NS)
+    iq_record(tmp_path / "iq_image_image_lp.txt", time, 2.3, 2.25, 1.5, lead_deg=-90.0, rf_amplitude=0.03,
+              rf_hz=IMAGE_HZ, tail_deg=10.0, tau=10 * NS)
+    assert iq_image.main(["--dir", str(tmp_path)]) == 1
+    assert "iq_image_image_lp.txt: I/Q balance not settled" in capsys.readouterr().err

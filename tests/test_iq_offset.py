@@ -15,10 +15,10 @@ def irr_db(phase_error_deg):
 
 
 def record(path, offset_i, offset_q, phase_error_deg=1.0, sink="vsink_q_n", floor=0.3):
-    time = uneven_time(60 * NS, mean_step=4e-12)
+    time = uneven_time(70 * NS, mean_step=4e-12)
     # a dip below every floor lies outside the judged window
-    sinks = {name: np.where(np.abs(time - 20 * NS) < 1 * NS, 0.05, 0.6) for name in SINKS}
-    sinks[sink] = np.where(np.abs(time - 55 * NS) < 0.5 * NS, floor, sinks[sink])
+    sinks = {name: np.where(np.abs(time - 40 * NS) < 1 * NS, 0.05, 0.6) for name in SINKS}
+    sinks[sink] = np.where(np.abs(time - 65 * NS) < 0.5 * NS, floor, sinks[sink])
     iq_record(path, time, 2.0, 2.0, phase_error_deg, offset_i=offset_i, offset_q=offset_q, **sinks)
 
 
@@ -75,3 +75,12 @@ def test_bad_record_fails(tmp_path, capsys, fault, words):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert all(word in captured.err for word in words)
+
+
+def test_unsettled_balance_fails(tmp_path, capsys):
+    record(tmp_path / "iq_offset_lp.txt", 0.0, 0.0)
+    time = uneven_time(70 * NS, mean_step=4e-12)
+    sinks = {name: np.full_like(time, 0.6) for name in SINKS}
+    iq_record(tmp_path / "iq_offset_hl.txt", time, 2.0, 2.0, 1.0, tail_db=-3.0, tau=10 * NS, **sinks)
+    assert iq_offset.main(["--dir", str(tmp_path)]) == 1
+    assert "iq_offset_hl.txt: I/Q balance not settled, from 50-60 ns to 60-70 ns" in capsys.readouterr().err

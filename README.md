@@ -182,9 +182,10 @@ Each I/Q leaf has its own analog configuration, and the I/Q top has
 `make sim` builds the layout and runs four `signoff sim` calls at once, two jobs each: for each
 core, its benches without mismatch rows at tt alone, and its mismatch bench with 6 samples at
 each temperature, where CI draws 30. The wait is about the longest bench, the I/Q mode bench:
-the whole `make sim` took 7.0 minutes on 8 cores on 2026-12-25. Given `--samples`, `signoff sim`
-runs every bench of its call over the samples, not only the benches whose rows have samples as
-its help says; one call for both kinds of bench took 37 minutes, hence the split. At the end
+the whole `make sim` took 7.0 minutes on 8 cores on 2026-12-25. We saw that, given `--samples`,
+`signoff sim` runs every bench of its call over the samples, including benches whose rows have
+no samples (`signoff help spec` gives the option as `--samples 0|300` and does not say which
+benches it applies to). One call for both kinds of bench took 37 minutes, hence the split. At the end
 `make sim` prints one table of every figure for each core, with the range over the samples for
 the mismatch benches, and it fails if any run failed. Each run's log and folder are in
 `build/sim/`.
