@@ -7,8 +7,8 @@ Vlo_i_p lo_i_src_p 0 dc 0 sin(0 {lo_emf/2} {f_lo})
 Vlo_i_n lo_i_src_n 0 dc 0 sin(0 {-lo_emf/2} {f_lo})
 Rlo_i_p lo_i_src_p lo_i_p 50
 Rlo_i_n lo_i_src_n lo_i_n 50
-Vlo_q_p lo_q_src_p 0 dc 0 sin(0 {lo_emf/2} {f_lo} 0 0 -90)
-Vlo_q_n lo_q_src_n 0 dc 0 sin(0 {-lo_emf/2} {f_lo} 0 0 -90)
+Vlo_q_p lo_q_src_p 0 dc {-lo_emf/2} sin(0 {lo_emf/2} {f_lo} 0 0 -90)
+Vlo_q_n lo_q_src_n 0 dc {lo_emf/2} sin(0 {-lo_emf/2} {f_lo} 0 0 -90)
 Rlo_q_p lo_q_src_p lo_q_p 50
 Rlo_q_n lo_q_src_n lo_q_n 50
 
