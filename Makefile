@@ -2,9 +2,9 @@ PYTHON ?= python3
 comma := ,
 space := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion compression mode power headroom model
+BENCHES := conversion compression mode power headroom impedance model
 SAMPLE_BENCHES := offset
-IQ_BENCHES := iq_conversion iq_compression power iq_mode
+IQ_BENCHES := iq_conversion iq_compression iq_impedance power iq_mode
 IQ_SAMPLE_BENCHES := iq_offset
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,7 +14,7 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_
 
 .PHONY: setup netlists sim test pytest signoff gmid layout tuning crossings offset300 \
 	twotone twotone-lp datasheet gain-power lo-power supply block-currents mode-windows model-twotone \
-	iq-image iq-crossings iq-mismatch pictures
+	iq-image iq-crossings iq-mismatch pictures impedance-rc
 
 setup: build/.setup
 
@@ -131,6 +131,12 @@ iq-crossings: setup layout
 iq-mismatch: setup layout
 	signoff sim signoff/oshmix_iq.toml iq_offset --out build/signoff/iq_mismatch
 	$(PYTHON) tools/iq_histogram.py --runs build/signoff/iq_mismatch/spec/iq_offset
+
+# The impedance bench's AC drive and transient projection on an ideal 400 ohm and 300 fF.
+impedance-rc: setup
+	mkdir -p build/impedance_rc
+	cd build/impedance_rc && ngspice -b ../../tests/cases/impedance_rc.sp >run.log 2>&1 || { tail -20 run.log; exit 1; }
+	$(PYTHON) -m measure.impedance --dir build/impedance_rc --prefix impedance_rc
 
 offset300: setup layout
 	signoff sim signoff/oshmix.toml offset --corner slow --samples 300 --schematic

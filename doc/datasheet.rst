@@ -302,6 +302,86 @@ every corner, from the model bench's transistor sweeps). The available power of 
 source that drives them is therefore 5.5 dB below the pin level. The tables give P1dB and IIP3
 both ways.
 
+Input impedance
+---------------
+
+The RF pins drive the pair's gates through the 4 pF coupling MIMs, so the LNA sees a
+capacitance with a small loss across it. We give the differential impedance at rf_p/rf_n at
+2.4 GHz as a resistance and a capacitance in parallel, from two runs of the extracted core at
+tt in the fixture:
+
+- AC. The LO sources sit at their DC value, so every switch gate is at vb_lo and the quad is
+  balanced, and the core is linearised at the operating point the transient starts from. A
+  current is driven across the pins beside the fixture's 100 ohm source, and the pin current is
+  the drive less what the two 50 ohm resistors take.
+- Transient. The conversion run with the LO on and -30 dBm at the pins. The pin current is the
+  drop across each 50 ohm source resistor, and both it and the pin voltage are projected at
+  2.4 GHz over one 10 ns common period of RF and LO.
+
+The single core's window is 30 to 40 ns and the I/Q core's 50 to 60 ns, after the I/Q balance
+has settled. On the I/Q core the next window (60 to 70 ns) gives the same figures within 0.001%.
+On an ideal 400 ohm and 300 fF across the pins, the same drive and projection read 400 ohm with
+300.0 fF (AC) and 300.1 fF (transient) (``make impedance-rc``, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core, mode
+     - AC, R
+     - AC, C
+     - Transient, R
+     - Transient, C
+   * - oshmix, LP
+     - 6.01 kohm
+     - 199.6 fF
+     - 6.22 kohm
+     - 202.7 fF
+   * - oshmix, HL
+     - 6.38 kohm
+     - 201.6 fF
+     - 6.74 kohm
+     - 204.9 fF
+   * - oshmix_iq, LP
+     - 5.91 kohm
+     - 199.5 fF
+     - 6.17 kohm
+     - 202.4 fF
+   * - oshmix_iq, HL
+     - 6.30 kohm
+     - 201.5 fF
+     - 6.59 kohm
+     - 205.2 fF
+
+The figures are from ``signoff sim signoff/oshmix.toml impedance --corner tt`` and
+``signoff sim signoff/oshmix_iq.toml iq_impedance --corner tt`` on 2026-12-25, extracted. The
+row ``impedance_methods`` of each configuration holds the two methods within 10% of each other
+at tt, and the largest difference is 5.6% on ``oshmix`` and 4.6% on ``oshmix_iq``, both in R in
+HL.
+
+The transient reads R 3.5 to 5.6% higher and C 1.4 to 1.9% higher than the AC run, and the
+difference is the switching quad. With the LO held off, the transient gives the AC figures within
+0.13%, and a 1 ps step limit in place of 5 ps moves the transient's figures by 0.2% (one-off
+runs of the LP half of ``benches/impedance.sp`` on ``oshmix``). At the balanced state every
+switch conducts, which loads the tank most. In the same runs with the LO on, the tank swings 55%
+more at 2.4 GHz for the same gate voltage, and the pair's drains swing 1.11 rather than 0.99
+times the gate voltage, so the Miller part of the pair's gate-drain capacitance grows and its
+phase moves.
+
+For the LNA designer:
+
+- Design against the transient figures, about 6.2 to 6.7 kohm in parallel with 203 to 205 fF
+  differential, because they hold with the LO running. The AC figures are what a small-signal
+  run sees with the core at its balanced state.
+- The capacitance is the larger part of the load (330 ohm of reactance at 2.4 GHz) and is best
+  absorbed into the LNA's output tank. The resistance loads that tank in parallel.
+- LP to HL moves C by 2 to 3 fF and R by 7 to 8%, so an LNA tuned with the core in one mode
+  stays tuned in the other.
+- Each pin carries twice the differential capacitance (about 0.41 pF) to the virtual ground.
+  The Ports table's 0.47 pF a pin is the model's fit of the pin voltage to a pure capacitance,
+  which folds the loss into C. Both give the pins 94% of the source EMF.
+- The figures are at the core's pins. Pads, ESD and bond wires are the chip's and are not in
+  them, and the slow and fast corners have not been run.
+
 Sign-off rows
 -------------
 
@@ -995,4 +1075,5 @@ Not covered
 
 - Noise is not characterised. ngspice has no periodic noise analysis, and the specification
   sets no noise row.
+- The RF input impedance has been run at tt only (Input impedance).
 - The behavioural model covers the single core near 2.4 GHz only, and the I/Q core has none.

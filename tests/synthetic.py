@@ -66,3 +66,42 @@ def garble_row(path, number):
     lines = path.read_text().splitlines()
     lines[number - 1] = " ".join([*lines[number - 1].split()[:-1], "oops"])
     path.write_text("\n".join(lines) + "\n")
+
+
+# INPUT IMPEDANCE
+
+SOURCE_OHM = 100.0
+
+
+def parallel_rc(resistance, capacitance, frequency=RF_HZ):
+    return 1.0 / (1.0 / resistance + 2j * np.pi * frequency * capacitance)
+
+
+def source_columns(time, resistance, capacitance, emf=0.015):
+    """Source and pin nodes of a differential EMF at 2.4 GHz behind 100 ohm into a parallel R and
+    C across the pins, with differential LO leakage and a common DC level on the pins."""
+    load = parallel_rc(resistance, capacitance)
+    pin = emf * load / (load + SOURCE_OHM)
+    leakage = tone(time, 0.004, LO_HZ, 0.7)
+    return {
+        "vpin_p": tone(time, abs(pin) / 2, RF_HZ, np.angle(pin)) + leakage + 0.02,
+        "vpin_n": tone(time, -abs(pin) / 2, RF_HZ, np.angle(pin)) - leakage + 0.02,
+        "vsrc_p": tone(time, emf / 2, RF_HZ),
+        "vsrc_n": tone(time, -emf / 2, RF_HZ),
+    }
+
+
+def ac_record(path, resistance, capacitance, drive=1.0, frequencies=(2.3e9, 2.4e9, 2.5e9)):
+    """An ngspice AC record, each complex column written twice (real, imaginary), of a current
+    drive into rf_p and out of rf_n across a parallel R and C and the 100 ohm source, with a
+    common-mode level on both pins."""
+    names = ["vpin_p", "vpin_n", "vsrc_p", "vsrc_n", "idrive"]
+    rows = []
+    for frequency in frequencies:
+        load = parallel_rc(resistance, capacitance, frequency)
+        pin = drive * load * SOURCE_OHM / (load + SOURCE_OHM)
+        common = 0.3 - 0.1j
+        values = [pin / 2 + common, -pin / 2 + common, 0j, 0j, complex(drive)]
+        rows.append([frequency, *[part for value in values for part in (value.real, value.imag)]])
+    header = " ".join(["frequency", *[name for name in names for _ in range(2)]])
+    np.savetxt(path, np.array(rows), fmt="%.9e", header=header, comments="")

@@ -9,7 +9,7 @@ from synthetic import NS, mixer_record, uneven_time
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ["conversion", "compression", "offset", "mode", "power", "headroom", "gain_power", "block_currents",
-           "iq_conversion", "iq_compression", "iq_offset", "iq_image"]
+           "impedance", "iq_conversion", "iq_compression", "iq_offset", "iq_image"]
 
 
 def run(bench, folder, *options, environment=None):

@@ -215,6 +215,7 @@ Longer runs stay outside CI, and each prints its figures:
 | `make iq-image` | direct image run of the extracted I/Q core at tt, both modes | `doc/datasheet.rst` |
 | `make iq-crossings` | I/Q conversion and compression at four of the single core's worst crossings, extracted | `doc/crossings.rst` |
 | `make iq-mismatch` | the 30 samples of the I/Q mismatch rows and their histograms | `doc/datasheet.rst` |
+| `make impedance-rc` | the impedance bench's drive and projection on an ideal 400 ohm and 300 fF | `tests/test_impedance.py` |
 | `make netlists` | types out the quad, IF load and IF buffer netlists of both cores from their scripts | `cells/` |
 | `make pictures` | the layout pictures of both cores | `doc/layout/` |
 
