@@ -14,7 +14,7 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_
 
 .PHONY: setup netlists sim test pytest signoff gmid layout tuning crossings offset300 \
 	twotone twotone-lp datasheet gain-power lo-power supply block-currents mode-windows model-twotone \
-	iq-image iq-crossings iq-mismatch pictures impedance-rc
+	iq-image iq-isolation iq-crossings iq-mismatch pictures impedance-rc
 
 setup: build/.setup
 
@@ -121,6 +121,11 @@ IQ_CROSSINGS := ff_hot_low ss_cold_low_passives_low ss_cold_high ff_hot_high_pas
 iq-image: setup layout
 	signoff sim sweeps/iq.toml iq_image --corner tt --out build/signoff/iq_image
 	$(PYTHON) tools/figure_table.py --text build/signoff/iq_image/spec tt
+
+# Each LO's leak to the RF pins and to both IF outputs, extracted at three corners.
+iq-isolation: setup layout
+	signoff sim sweeps/iq.toml iq_isolation --corner tt,slow,fast -j 3 --out build/signoff/iq_isolation
+	$(PYTHON) tools/figure_table.py build/signoff/iq_isolation/spec tt slow fast
 
 iq-crossings: setup layout
 	signoff sim sweeps/iq.toml iq_conversion iq_compression --corner $(subst $(space),$(comma),$(IQ_CROSSINGS)) \

@@ -50,6 +50,11 @@ def input_power_dbm(wave, start, stop):
     return 10.0 * math.log10(amplitude**2 / (2.0 * SOURCE_OHM) / 1e-3)
 
 
+def power_dbm(amplitude, ohm):
+    """Power of a tone of this peak amplitude across a resistance."""
+    return 10.0 * math.log10(amplitude**2 / (2.0 * ohm) / 1e-3)
+
+
 def tone_dbm(wave, column, frequency, start, stop, ohm):
     """Power of one tone of a differential voltage referred to a resistance."""
     amplitude = abs(wave.project(column, frequency, start, stop))
@@ -57,7 +62,7 @@ def tone_dbm(wave, column, frequency, start, stop, ohm):
         raise MeasureError(
             f"{wave.path.name}: no {frequency / 1e9:g} GHz tone on {column} in {start / NS:g} to {stop / NS:g} ns"
         )
-    return 10.0 * math.log10(amplitude**2 / (2.0 * ohm) / 1e-3)
+    return power_dbm(amplitude, ohm)
 
 
 # ISOLATION

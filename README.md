@@ -214,6 +214,7 @@ Longer runs stay outside CI, and each prints its figures:
 | `make model-twotone` | the model bench at tt, then the fitted model's two-tone from -40 to 0 dBm | `doc/datasheet.rst` |
 | `make datasheet` | every datasheet target above, with `make tuning` and `make offset300` | `doc/datasheet/` |
 | `make iq-image` | direct image run of the extracted I/Q core at tt, both modes | `doc/datasheet.rst` |
+| `make iq-isolation` | each LO's leak to the RF pins and to both IF outputs, both modes, extracted I/Q core at three corners | `doc/datasheet.rst` |
 | `make iq-crossings` | I/Q conversion and compression at four of the single core's worst crossings, extracted | `doc/crossings.rst` |
 | `make iq-mismatch` | the 30 samples of the I/Q mismatch rows and their histograms | `doc/datasheet.rst` |
 | `make impedance-rc` | the impedance bench's drive and projection on an ideal 400 ohm and 300 fF | `tests/test_impedance.py` |
