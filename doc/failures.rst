@@ -351,6 +351,22 @@ I/Q balance read before it had settled
 - Run: scratch ``signoff sim signoff/oshmix_iq.toml`` of a 120 ns LP record at tt and slow,
   extracted, and of 80 ns records on the schematic with 10 and 1 kohm, 2026-12-25.
 
+I/Q balance still settling at the high-passive ff crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: with 70 ns records, ``make iq-crossings`` failed at ff, 1.95 V, 85 C with high
+  resistors and MIMs. The LP gain imbalance moved by 0.0055 dB from the 50 to 60 ns window to
+  the 60 to 70 ns one, against 0.005 dB, and the bench stopped with its settling message. The
+  other three crossings passed.
+- Cause: the same gate-bias tail as above, started from a larger imbalance. In 10 ns windows
+  of a 130 ns record at that crossing the LP imbalance reads -0.0081, -0.0025, -0.0009 and
+  -0.0004 dB from 50, 60, 70 and 80 ns (about 9 ns a decade of e), and the rejection is at
+  the 69.46 dB floor from 80 ns on. The earlier 44.6 dB at that crossing was this tail.
+- Fix: ``benches/iq_conversion.sp`` runs to 90 ns and reads over 80 to 90 ns, checked against
+  70 to 80 ns. All four crossings then pass with the rejection at the floor.
+- Run: ``make iq-crossings`` and a scratch 130 ns copy of ``iq_conversion`` at that crossing,
+  extracted, 2026-12-25.
+
 Low-power mode failures
 -----------------------
 

@@ -7,10 +7,10 @@ MODES = ("lp", "hl")
 
 
 def options(parser):
-    bench.window_option(parser, (60.0, 70.0))
+    bench.window_option(parser, (80.0, 90.0))
 
 
-def figures(folder, window_ns=(60.0, 70.0)):
+def figures(folder, window_ns=(80.0, 90.0)):
     start, stop = window_ns[0] * NS, window_ns[1] * NS
     gains = {}
     imbalance = {}

@@ -14,7 +14,7 @@ def irr_db(gain_i, gain_q, phase_error_deg):
 
 
 def records(folder, lp, hl):
-    time = uneven_time(70 * NS)
+    time = uneven_time(90 * NS)
     iq_record(folder / "iq_conversion_lp.txt", time, *lp)
     iq_record(folder / "iq_conversion_hl.txt", time, *hl)
 
@@ -50,7 +50,7 @@ def test_worst_either_order(tmp_path, lp, hl):
 
 
 def test_swapped_lo_reads_negative(tmp_path):
-    time = uneven_time(70 * NS)
+    time = uneven_time(90 * NS)
     iq_record(tmp_path / "iq_conversion_lp.txt", time, 2.5, 2.5, 0.5)
     iq_record(tmp_path / "iq_conversion_hl.txt", time, 2.5, 2.5, 0.5, lead_deg=-90.0)
     figures = iq_conversion.figures(tmp_path)
@@ -98,9 +98,9 @@ def test_prints_figures(tmp_path, capsys):
 
 @pytest.mark.parametrize("tail", [{"tail_db": 3.0}, {"tail_deg": -10.0}])
 def test_unsettled_balance_fails(tmp_path, capsys, tail):
-    time = uneven_time(70 * NS)
+    time = uneven_time(90 * NS)
     iq_record(tmp_path / "iq_conversion_lp.txt", time, 2.5, 2.5, 0.5)
-    iq_record(tmp_path / "iq_conversion_hl.txt", time, 2.5, 2.5, 0.5, tau=10 * NS, **tail)
+    iq_record(tmp_path / "iq_conversion_hl.txt", time, 2.5, 2.5, 0.5, tau=15 * NS, **tail)
     assert iq_conversion.main(["--dir", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -108,7 +108,7 @@ def test_unsettled_balance_fails(tmp_path, capsys, tail):
 
 
 def test_settled_balance_at_the_floor(tmp_path):
-    time = uneven_time(70 * NS)
+    time = uneven_time(90 * NS)
     iq_record(tmp_path / "iq_conversion_lp.txt", time, 2.5, 2.5, 0.0)
     iq_record(tmp_path / "iq_conversion_hl.txt", time, 2.5, 2.5, 0.01)
     figures = iq_conversion.figures(tmp_path)
@@ -120,7 +120,7 @@ def test_settled_balance_at_the_floor(tmp_path):
 @pytest.mark.parametrize("worse_mode", ["lp", "hl"])
 @pytest.mark.parametrize("worse_output", [0, 1])
 def test_worse_isolation_any_position(tmp_path, worse_mode, worse_output):
-    time = uneven_time(70 * NS)
+    time = uneven_time(90 * NS)
     for mode in MODES:
         lo_if, rf_if = [0.01, 0.01], [1e-3, 1e-3]
         lo_rf = 1e-3
