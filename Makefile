@@ -14,7 +14,7 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_
 
 .PHONY: setup netlists sim test pytest signoff gmid layout tuning crossings offset300 \
 	twotone twotone-lp datasheet gain-power lo-power supply block-currents mode-windows model-twotone \
-	iq-image iq-isolation iq-crossings iq-mismatch pictures impedance-rc
+	iq-image iq-isolation iq-crossings iq-mismatch pictures impedance-rc abs-max device-nets
 
 setup: build/.setup
 
@@ -32,6 +32,14 @@ netlists:
 	cd cells && $(PYTHON) if_load.py --scale 1 >if_load.sp && $(PYTHON) if_load.py --scale 2 >if_load_double.sp
 	cd cells && $(PYTHON) if_buffer.py --sink-fingers 24 >if_buffer.sp
 	cd cells && $(PYTHON) if_buffer.py --sink-fingers 18 >if_buffer_iq.sp
+
+# The drain, gate and source nets of every MOSFET of each core, as the absolute maximum decks save
+# them and measure.abs_max reads them (tests/test_device_nets.py).
+device-nets:
+	$(PYTHON) tools/device_nets.py oshmix save >benches/abs_max_nets.sp
+	$(PYTHON) tools/device_nets.py oshmix table >benches/abs_max_devices.txt
+	$(PYTHON) tools/device_nets.py oshmix_iq save >benches/iq_abs_max_nets.sp
+	$(PYTHON) tools/device_nets.py oshmix_iq table >benches/iq_abs_max_devices.txt
 
 # MAIN JOB
 # Four signoff sim calls at once, two jobs each, so the wait is about the longest bench (mode):
@@ -210,3 +218,18 @@ mode-edges: setup layout
 twotone-lp: setup layout
 	signoff sim sweeps/twotone.toml twotone --corner tt --at hl=0 --out build/signoff/twotone_lp
 	cat build/signoff/twotone_lp/spec/twotone/*/post.log
+
+# ABSOLUTE MAXIMUM RF INPUT
+# Outside CI. Both cores in both modes at tt, slow and fast, extracted, three runs at a time. Each
+# run steps the RF from -26 to +10 dBm at the pins and finds where the first MOSFET passes 1.95 V
+# across drain and source or gate and source. One table of the twelve runs follows, with the
+# lowest level, even when a run failed.
+ABS_MAX_OUT := build/signoff/abs_max
+
+abs-max: setup layout
+	@mkdir -p $(dir $(ABS_MAX_OUT))
+	@status=0; \
+	signoff sim sweeps/abs_max.toml abs_max iq_abs_max --corner tt,slow,fast --at hl=0,1 -j 3 \
+		--out $(ABS_MAX_OUT) >$(ABS_MAX_OUT).log 2>&1 || { tail -20 $(ABS_MAX_OUT).log; status=1; }; \
+	$(PYTHON) tools/abs_max_table.py $(ABS_MAX_OUT)/spec || status=1; \
+	exit $$status

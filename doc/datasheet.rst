@@ -271,6 +271,81 @@ Operating conditions
 The corners in the tables are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high sheet resistance and
 MIM density) and fast (ff, 1.95 V, 85 C, low sheet resistance and MIM density).
 
+Absolute maximum ratings
+------------------------
+
+Past these ratings a MOSFET of the core sees more than 1.95 V between drain and source or
+between gate and source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rating
+     - Value
+   * - Supply, vdd to vss
+     - 1.95 V, the top of the 1.5 to 1.95 V operating range
+   * - RF input at the pins, referred to 100 ohm, either core, LP or HL, any corner
+     - -8.6 dBm (-14.1 dBm available from the 100 ohm source)
+
+The RF rating is the lowest of twelve runs on 2026-12-25, extracted: both cores in LP and HL at
+tt, slow and fast. The six runs of ``oshmix`` come from ``make abs-max``. The six runs of
+``oshmix_iq`` were repeated with the current I/Q fixture, whose Q LO sources start at their
+t = 0 value, by the command below, and every level came out as in the first runs to 0.01 dB.
+
+.. code-block:: sh
+
+   signoff sim sweeps/abs_max.toml iq_abs_max --corner tt,slow,fast --at hl=0,1 -j 2
+
+Each run steps the RF in 2 dB steps of 15 ns from -26 to +10 dBm at the pins and takes the peak
+of every MOSFET's drain-source and gate-source voltage over the last 10 ns of each step. The
+level is interpolated on that peak between the two steps around 1.95 V. A peak counts as over
+once it passes 1.95 V by more than 1 mV, because at fast the mode inverters, which sit across
+the 1.95 V supply, already read up to 0.45 mV over it at -26 dBm. Gate-drain and junction
+voltages are not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Mode
+     - Corner
+     - Over 1.95 V at
+     - First device
+     - Run time
+   * - oshmix
+     - LP
+     - tt / slow / fast
+     - -7.78 / -7.93 / -7.77 dBm
+     - cascode Vds / sink drain / cascode Vds
+     - 190 / 186 / 151 s
+   * - oshmix
+     - HL
+     - tt / slow / fast
+     - -8.64 / -8.19 / -8.60 dBm
+     - cascode Vds / sink drain / cascode Vds
+     - 185 / 157 / 157 s
+   * - oshmix_iq
+     - LP
+     - tt / slow / fast
+     - -7.60 / -8.16 / -7.43 dBm
+     - cascode Vds / Q sink drain / cascode Vds
+     - 274 / 269 / 262 s
+   * - oshmix_iq
+     - HL
+     - tt / slow / fast
+     - -8.32 / -8.11 / -8.13 dBm
+     - cascode Vds / Q sink drain / cascode Vds
+     - 286 / 274 / 269 s
+
+At tt and fast the cascodes of gm_pair go first, because their drains ride the tank swing above
+the supply. At slow it is the quad's switch source node, which is the sink's drain and sits on
+the gate of the dummy switch fingers, so the table's device is a dummy's gate-source voltage
+and the sink's drain-source voltage is the same. The switch source nodes of the I and Q quads
+cross within 0.1 dB of each other. In HL at tt the cascodes pass 1.95 V 4 dB above the single
+core's 1 dB point. The run times are from each run's deck to its record on the shared eight
+cores. The single core's runs went three at a time in a target that took 12.7 minutes
+(34 CPU-minutes), and the I/Q runs two at a time in 14.0 minutes (27.5 CPU-minutes).
+
 Application circuit
 -------------------
 
