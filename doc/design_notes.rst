@@ -296,10 +296,11 @@ figure says otherwise.
 
 - Split. Each half quad takes the full quad's bottom switch row, half its sink and one 1 pF
   coupling unit a side. Two 1 pF branches, each in series with twice the source impedance, load
-  the tank as one 2 pF branch does, so the tank tuning and the per-path gain stay those of the
-  single core. The source ripples of the two quads at twice the LO are in antiphase and cancel
-  on the tank. The LO coupling capacitors stay at the full quad's 1 pF rather than half, because
-  against half the gate capacitance the gate then sees a little more of the LO.
+  the tank as one 2 pF branch does, so the tank tuning stays that of the single core. The source
+  ripples of the two quads at twice the LO are in antiphase and cancel on the tank, which lifts
+  the per-path gain above the single core's (gain comparison below). The LO coupling capacitors
+  stay at the full quad's 1 pF rather than half, because against half the gate capacitance the
+  gate then sees a little more of the LO.
 - Load. The doubled load is four 16.85 um units a side (about 520 ohm a side where the single
   load is about 260 ohm), so half the current gives the same drop, 0.309 V at tt in its cell bench
   against the single load's 0.309 V (both extracted, ``signoff run`` of each cell's configuration
@@ -332,3 +333,92 @@ figure says otherwise.
 - CPU. In the whole run, on the extracted core with the eight cores shared, iq_conversion took
   about 50 s a corner, iq_compression about 150 s, power about 45 s, iq_mode 286 s at slow and
   each iq_offset sample 72 s on average (file times of the run folders).
+
+Each I/Q path has more gain than the single core: 10.51 against 9.55 dB in LP and 14.14 against
+13.47 dB in HL at tt (``gain_i_lp_db`` and ``gain_i_hl_db`` of ``signoff sim
+signoff/oshmix_iq.toml iq_conversion --corner tt`` against ``gain_lp_db`` and ``gain_hl_db`` of
+``signoff sim signoff/oshmix.toml conversion --corner tt``, extracted, 2026-12-25). The gain
+comes from the quadrature. A single quad's sources move at twice the LO as its switches cross,
+which puts a 2.2 GHz product of the RF on the sources and the tank, and the quad then gives less
+IF for the same tank voltage. The I and Q quads move in antiphase, so the product cancels on the
+tank and is 10 dB (LP) and 4 dB (HL) lower on each quad's sources. The product is larger in LP,
+where the switches carry half the HL current, and LP gains more. With the Q LO driven in phase
+with the I LO the product comes back and the I/Q core falls to 0.41 dB (LP) and 0.23 dB (HL)
+under the single core. The followers, at three quarters of the single core's current, lose most
+of that (0.31 and 0.17 dB). The LO coupling plays no part. The half quad's gates swing 2% more
+than the full quad's, and halving the half quad's LO coupling capacitors moves the gain by 0.003
+dB in LP and -0.02 dB in HL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, extracted
+     - oshmix LP
+     - oshmix_iq LP
+     - Q LO in phase, LP
+     - oshmix HL
+     - oshmix_iq HL
+     - Q LO in phase, HL
+   * - RF pins to tank, 2.4 GHz
+     - 14.39 dB
+     - 14.07 dB
+     - 14.51 dB
+     - 15.04 dB
+     - 15.38 dB
+     - 15.12 dB
+   * - tank to ifc, 2.4 GHz to 100 MHz
+     - -2.60 dB
+     - -1.00 dB
+     - -2.84 dB
+     - 0.22 dB
+     - 0.73 dB
+     - 0.07 dB
+   * - ifc to IF pins (followers)
+     - -2.24 dB
+     - -2.55 dB
+     - -2.54 dB
+     - -1.80 dB
+     - -1.97 dB
+     - -1.95 dB
+   * - conversion gain, one path
+     - 9.55 dB
+     - 10.51 dB
+     - 9.14 dB
+     - 13.47 dB
+     - 14.14 dB
+     - 13.24 dB
+   * - 2.2 GHz on the tank, below the 2.4 GHz
+     - 13.0 dB
+     - 91.9 dB
+     - 12.7 dB
+     - 21.5 dB
+     - 90.5 dB
+     - 20.6 dB
+   * - 2.2 GHz on the switch sources, below the 2.4 GHz
+     - 13.8 dB
+     - 23.8 dB
+     - 13.4 dB
+     - 22.2 dB
+     - 26.6 dB
+     - 21.3 dB
+   * - LO at the switch gates, differential peak
+     - 0.841 V
+     - 0.858 V
+     - 0.858 V
+     - 0.839 V
+     - 0.857 V
+     - 0.857 V
+
+The stages come from ``signoff sim sweeps/gain_stages.toml gain_stages iq_gain_stages --corner tt
+--at hl=0,1 -j 2`` (extracted, 2026-12-25), with the RF at -30 dBm at the pins and each tone
+projected over 10 ns (30 to 40 ns on the single core, 50 to 60 ns on the I/Q core). The LO
+reaches the pins at 0.889 V differential peak on both cores. The in-phase columns are the same
+command on a scratch copy of the project whose I/Q fixture drove the Q LO sources without their
+-90 degree phase (and from 0 V at t = 0). The LO coupling test ran ``iq_gain_stages`` with
+``--schematic`` on the project and on a scratch copy whose half quad had XClo_p and XClo_n at
+w = l = 15.8 um (0.51 pF where 22.4 um gives 1.02 pF), both schematic at tt, so like is compared
+with like. Halving them took the gate swing from 0.872 to 0.856 V and the gain from 9.455 to
+9.458 dB in LP and from 13.686 to 13.666 dB in HL. The schematic reads 1.06 dB (LP) and 0.45 dB
+(HL) under the extraction, mostly in the tank stage, which lacks the extracted wiring
+capacitance. Neither scratch copy is kept. The extracted runs took 28 to 68 s each, two at a
+time, and the schematic runs 7 to 15 s. Slow and fast were not run.
