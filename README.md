@@ -26,8 +26,10 @@ load and IF buffer, and shares gm_pair and the bias block with `oshmix`. Each ha
 full quad's bottom switch row with half the sink and one 1 pF coupling unit a side, into a load
 of twice the resistance, so each path keeps about the single core's gain, IF common mode and 1
 dB point (10.5 against 9.5 dB of LP gain at tt, from the two whole runs below, extracted). The
-I/Q buffer's sinks carry three quarters of the single core's follower current (0.9 against
-1.2 mA a side in HL, 0.45 against 0.6 mA in LP), to hold the supply power under 26 mW.
+I/Q paths read about 1 dB more in LP because the two quads' source ripples at twice the LO
+cancel on the tank (Design notes, I/Q core). The I/Q buffer's sinks carry three quarters of the single core's
+follower current (0.9 against 1.2 mA a side in HL, 0.45 against 0.6 mA in LP), to hold the
+supply power under 26 mW.
 
                               lo_i_p/n
                                  v
@@ -67,6 +69,7 @@ low resistor and MIM).
 | Model gain against transistors, HG and LG | own row, at most 1 dB | 0.179 dB | 0.094 dB | 0.261 dB | model and extracted | |
 | Model gain, LP | at least 4 dB | 9.59 dB | 11.46 dB | 6.99 dB | model | |
 | IIP3, HL, from the model (stretch, tt only) | at least -8 dBm | -2.60 dBm | -4.86 dBm | -1.89 dBm | model | |
+| Absolute maximum RF input at the pins, worse mode (`make abs-max`) | | -8.64 dBm | -8.19 dBm | -8.60 dBm | extracted | |
 
 The LP figures of the whole run of 2026-12-24, before the LP currents were cut back, were
 12.54, 14.32 and 10.00 dB of gain and 18.44 mW at tt, and the HL figures moved by at most
@@ -74,7 +77,10 @@ The LP figures of the whole run of 2026-12-24, before the LP currents were cut b
 
 The power limit applies at tt only. The fast-corner HL power is listed for reference. Before
 the RF levels were named at the pins, the headroom bench ran 6 dB hotter than its name, so its
-first-light figures are at -14 dBm at the pins.
+first-light figures are at -14 dBm at the pins. The absolute maximum row comes from
+`make abs-max` on 2026-12-25, not from the whole run. It is the RF level at the pins at which
+the first MOSFET passes 1.95 V between drain and source or gate and source (Oshmix datasheet,
+Absolute maximum ratings).
 
 The datasheet (`doc/datasheet.rst`) gives the ports, modes, application circuit and every row
 with its plots. The corner crossings (`doc/crossings.rst`), the tank tuning (`doc/tuning.rst`),
@@ -110,6 +116,7 @@ are the same, and the image rejection, LP power and LP margin rows are the I/Q c
 | Lowest sink drain, HL, up to -20 dBm at the pins | at least 0.15 V | 0.338 V | 0.291 V | 0.343 V | extracted |
 | Lowest quad sink drain, mismatch samples | at least 0.15 V | | 0.365 V | | extracted |
 | Mode settling, worse edge and path | at most 200 ns | | 90 ns | | extracted |
+| Absolute maximum RF input at the pins, worse mode (`make abs-max`) | | -8.32 dBm | -8.16 dBm | -8.13 dBm | extracted |
 
 Before the LP currents were cut back, the whole I/Q run of 2026-12-24 gave 13.64, 15.69 and
 10.88 dB of LP gain and 20.74 mW in LP at tt.
@@ -120,6 +127,10 @@ its sign, so a core with its Q LO swapped reads negative. With lo_q lagging lo_i
 and the RF above the LO, the Q output leads the I output by 90 degrees. The direct image run
 (`make iq-image`) and the I/Q crossings (`make iq-crossings`) are recorded in the datasheet and
 in `doc/crossings.rst`.
+
+The I/Q absolute maximum row comes from the I/Q bench of `make abs-max`, repeated on
+2026-12-25 with the current I/Q fixture by `signoff sim sweeps/abs_max.toml iq_abs_max --corner
+tt,slow,fast --at hl=0,1 -j 2`, which took 14.0 minutes (27.5 CPU-minutes).
 
 ## RF levels
 
@@ -217,8 +228,10 @@ Longer runs stay outside CI, and each prints its figures:
 | `make iq-isolation` | each LO's leak to the RF pins and to both IF outputs, both modes, extracted I/Q core at three corners | `doc/datasheet.rst` |
 | `make iq-crossings` | I/Q conversion and compression at four of the single core's worst crossings, extracted | `doc/crossings.rst` |
 | `make iq-mismatch` | the 30 samples of the I/Q mismatch rows and their histograms | `doc/datasheet.rst` |
+| `make abs-max` | RF input at which the first MOSFET passes 1.95 V drain-source or gate-source, both cores and modes, three corners, extracted | `doc/datasheet.rst` |
 | `make impedance-rc` | the impedance bench's drive and projection on an ideal 400 ohm and 300 fF | `tests/test_impedance.py` |
 | `make netlists` | types out the quad, IF load and IF buffer netlists of both cores from their scripts | `cells/` |
+| `make device-nets` | types out the save lines and device tables of the absolute maximum decks from the cells of both cores | `benches/` |
 | `make pictures` | the layout pictures of both cores | `doc/layout/` |
 
 Each datasheet target redraws its plot in `doc/datasheet/`.
