@@ -27,9 +27,9 @@ full quad's bottom switch row with half the sink and one 1 pF coupling unit a si
 of twice the resistance, so each path keeps about the single core's gain, IF common mode and 1
 dB point (10.5 against 9.5 dB of LP gain at tt, from the two whole runs below, extracted). The
 I/Q paths read about 1 dB more in LP because the two quads' source ripples at twice the LO
-cancel on the tank (Design notes, I/Q core). The I/Q buffer's sinks carry three quarters of the single core's
-follower current (0.9 against 1.2 mA a side in HL, 0.45 against 0.6 mA in LP), to hold the
-supply power under 26 mW.
+cancel on the tank (Design notes, I/Q core). The I/Q buffer's sinks carry three quarters of
+the single core's follower current (0.9 against 1.2 mA a side in HL, 0.45 against 0.6 mA in
+LP), to hold the supply power under 26 mW.
 
                               lo_i_p/n
                                  v
