@@ -14,7 +14,7 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_
 
 .PHONY: setup netlists sim test pytest signoff gmid layout tuning crossings offset300 \
 	twotone twotone-lp datasheet gain-power lo-power supply block-currents mode-windows model-twotone \
-	iq-image iq-isolation iq-crossings iq-mismatch pictures impedance-rc
+	iq-image iq-isolation iq-crossings iq-mismatch pictures impedance-rc iip2-histogram iip2-more iip2-iq wire-load-gain
 
 setup: build/.setup
 
@@ -149,7 +149,8 @@ offset300: setup layout
 
 # DATASHEET
 # Outside CI. The plots go to doc/datasheet/, and each target prints what it plots.
-datasheet: gain-power lo-power supply block-currents mode-windows model-twotone twotone tuning offset300
+datasheet: gain-power lo-power supply block-currents mode-windows model-twotone twotone tuning offset300 \
+	iip2-histogram
 
 gain-power: setup layout
 	@for corner in tt slow fast; do \
@@ -178,6 +179,11 @@ mode-windows: setup layout
 model-twotone: setup layout
 	signoff sim signoff/oshmix.toml model --corner tt
 	$(PYTHON) tools/plot_model_twotone.py
+
+# The 30 HL samples of signoff/oshmix_iip2.toml, schematic with its tank wire loads.
+iip2-histogram: setup
+	signoff sim signoff/oshmix_iip2.toml iip2 --corner tt -j 2 --out build/signoff/iip2/hl
+	$(PYTHON) tools/iip2_histogram.py
 
 # One two-tone of the extracted transistors in HL at tt, set beside the model's IIP3.
 twotone: setup layout
@@ -210,3 +216,31 @@ mode-edges: setup layout
 twotone-lp: setup layout
 	signoff sim sweeps/twotone.toml twotone --corner tt --at hl=0 --out build/signoff/twotone_lp
 	cat build/signoff/twotone_lp/spec/twotone/*/post.log
+
+# SECOND-ORDER INTERCEPT
+# Outside CI. make iip2-more runs the LP intercept over the 30 samples of the HL rows, on the
+# schematic with its tank wire loads, and then the nominal intercept of the extracted core, where
+# only the layout's own asymmetry makes the product, in both modes at the three corners, with
+# the 10 MHz bin of an HL run without RF beside it. make iip2-iq runs the I path of the I/Q core
+# over 10 samples at tt, both LOs running, on its schematic with its own tank wire loads. make
+# wire-load-gain sets the nominal schematic gain with the wire loads beside the extracted core's
+# and fails past 0.3 dB.
+IIP2_OUT := build/signoff/iip2
+IIP2_EXTRACTED := $(foreach corner,tt slow fast,$(corner)_hl_0.0 $(corner)_hl_1.0)
+
+iip2-more: setup layout
+	signoff sim signoff/oshmix_iip2.toml iip2 --corner tt --at hl=0 -j 2 --out $(IIP2_OUT)/lp
+	$(PYTHON) tools/iip2_histogram.py --runs $(IIP2_OUT)/lp/spec/iip2 --no-plot
+	signoff sim sweeps/iip2.toml iip2 --corner tt,slow,fast --at hl=0,1 -j 2 --out $(IIP2_OUT)/extracted
+	$(PYTHON) tools/figure_table.py --text $(IIP2_OUT)/extracted/spec $(IIP2_EXTRACTED)
+	signoff sim sweeps/iip2.toml iip2_rf_off --corner tt --at rf_on=0 --out $(IIP2_OUT)/rf_off
+	cat $(IIP2_OUT)/rf_off/spec/iip2_rf_off/*/post.log
+
+iip2-iq: setup
+	signoff sim sweeps/iq_iip2.toml iq_iip2 --corner tt --samples 10 -j 2 --out $(IIP2_OUT)/iq
+	$(PYTHON) tools/iip2_histogram.py --runs $(IIP2_OUT)/iq/spec/iq_iip2 --no-plot
+
+wire-load-gain: setup layout
+	signoff sim signoff/oshmix_iip2.toml iip2 --corner tt --samples 0 --out $(IIP2_OUT)/nominal
+	signoff sim signoff/oshmix.toml conversion --corner tt --out $(IIP2_OUT)/conversion
+	$(PYTHON) tools/wire_load_gain.py

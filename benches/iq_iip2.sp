@@ -1,0 +1,45 @@
+Oshmix I/Q second-order intercept and LO isolation of the I path, schematic with tank wire loads
+.include cells/oshmix_iq.sp
+.include benches/fixture_iq.sp
+
+* TANK WIRE LOADS
+* The same sums for the drawn I/Q core, from signoff extract signoff/oshmix_iq.toml oshmix_iq
+* (192.1 fF on tank_p and 186.1 fF on tank_n).
+Cwire_p tank_p 0 192.1f
+Cwire_n tank_n 0 186.1f
+
+* MODE
+.param hl=1
+.param gm0={hl} quad0={hl} gm1={hl} quad1={hl} tsw=1
+
+* RF LEVELS
+.param single_dbm=-30 tone_dbm=-25 two=0 rf_on=1
+Venv rf_env 0 {rf_on*rf_emf(two ? tone_dbm : single_dbm)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
+
+* The I/Q core's balance settles for about 40 ns, so every window starts at 50 ns or later.
+
+* SINGLE TONE
+tran 1p 60n 45n 5p
+let vrf = v(rf_p) - v(rf_n)
+let vif_i = v(if_i_p) - v(if_i_n)
+let vif_q = v(if_q_p) - v(if_q_n)
+wrdata iq_iip2_single.txt vrf vif_i vif_q
+destroy all
+
+* TWO TONES
+alterparam two=1
+alterparam rf_tone2=1
+reset
+tran 1p 160n 45n 5p
+let vrf = v(rf_p) - v(rf_n)
+let vif_i = v(if_i_p) - v(if_i_n)
+let vif_q = v(if_q_p) - v(if_q_n)
+wrdata iq_iip2_two.txt vrf vif_i vif_q
+.endc
+.end
