@@ -22,7 +22,10 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 
-* The I/Q core's balance settles for about 40 ns, so every window starts at 50 ns or later.
+* The I/Q core's balance settles for about 40 ns, so the single tone is read from 50 ns. The
+* 10 MHz product settles later. In a 400 ns run of sample 1 its phasor moved by 25% from the
+* window at 60 ns to the one at 70 ns and by under 1% after 110 ns, so the two-tone windows
+* start at 110 and 120 ns.
 
 * SINGLE TONE
 tran 1p 60n 45n 5p
@@ -36,7 +39,7 @@ destroy all
 alterparam two=1
 alterparam rf_tone2=1
 reset
-tran 1p 160n 45n 5p
+tran 1p 220n 105n 5p
 let vrf = v(rf_p) - v(rf_n)
 let vif_i = v(if_i_p) - v(if_i_n)
 let vif_q = v(if_q_p) - v(if_q_n)

@@ -17,10 +17,13 @@ GAIN_WINDOW_NS = (30.0, 40.0)
 # compared, and their difference may be at most this share of the product.
 SETTLED_CHANGE = 0.05
 
-# A balanced core leaves a settling residue of -160 to -170 dBm (into 1 kohm) in the 10 MHz bin
-# of a window that starts after the core has settled. A product under this level is too close to
-# it, so only a lower bound on the intercept is printed, under its own name, and a row on
-# iip2_dbm fails.
+# The simulator's own jitter moves the 10 MHz phasor by about -157 dBm (into 1 kohm) from one
+# window to the next in the extracted runs, and a difference under this level is not taken as
+# settling. The nominal schematic leaves -165 to -169 dBm in the bin.
+JITTER_DBM = -150.0
+
+# A product under this level is too close to the jitter, so only a lower bound on the intercept
+# is printed, under its own name, and a row on iip2_dbm fails.
 RESOLVED_DBM = -140.0
 
 # With the RF off, no pin may carry an RF tone above this.
@@ -53,6 +56,10 @@ def amplitude(wave, name, frequency, start, stop, label):
 
 def db(value):
     return 20.0 * math.log10(value)
+
+
+def amplitude_at(dbm, ohm=IF_OHM):
+    return math.sqrt(2.0 * ohm * 1e-3 * 10 ** (dbm / 10.0))
 
 
 def isolations(wave, start, stop, output="vif"):
@@ -102,15 +109,17 @@ def intercept(wave, start, stop, check_start, output="vif"):
         "im2_dbm": bench.power_dbm(im2, IF_OHM),
     }
     if values["im2_dbm"] < RESOLVED_DBM:
-        values["iip2_at_least_dbm"] = lower_intercept(math.sqrt(2.0 * IF_OHM * 1e-3 * 10 ** (RESOLVED_DBM / 10.0)))
+        values["iip2_at_least_dbm"] = lower_intercept(amplitude_at(RESOLVED_DBM))
     else:
         check = wave.project(output, IM2_HZ, check_start, check_start + length)
         change = abs(check - product) / im2
-        if change > SETTLED_CHANGE:
+        if change > max(SETTLED_CHANGE, amplitude_at(JITTER_DBM) / im2):
+            difference_dbm = bench.power_dbm(abs(check - product), IF_OHM)
             raise MeasureError(
-                f"{wave.path.name}: the 10 MHz product changes by {100 * change:.1f}% of itself from the "
-                f"window at {start / NS:g} ns to the one at {check_start / NS:g} ns, more than "
-                f"{100 * SETTLED_CHANGE:g}%, so the core has not settled"
+                f"{wave.path.name}: the 10 MHz product changes by {100 * change:.1f}% of itself "
+                f"({difference_dbm:.1f} dBm) from the window at {start / NS:g} ns to the one at "
+                f"{check_start / NS:g} ns, more than {100 * SETTLED_CHANGE:g}% and more than "
+                f"{JITTER_DBM:g} dBm, so the core has not settled"
             )
         values["im2_change_pct"] = 100.0 * change
         values["iip2_dbm"] = lower_intercept(im2)

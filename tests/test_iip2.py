@@ -18,10 +18,11 @@ def amplitude(dbm, ohm=100.0):
 
 
 def two_tone_record(path, tone_dbm=-25.0, iip2_dbm=45.0, gains=(GAIN, GAIN), lo_rf_db=50.0, lo_if_db=45.0,
-                    early=0.0, early_phase=0.0, seed=1, output="vif"):
+                    early=0.0, early_phase=0.0, check_only=0.0, seed=1, output="vif"):
     """Two equal tones at the pins whose IF product at 10 MHz puts the intercept of a tone of gain
     GAIN at iip2_dbm, with LO leakage lo_rf_db and lo_if_db below 0 dBm. A 10 MHz burst of
-    `early` volts decays with 10 ns from the start, and a large one stops at 60 ns."""
+    `early` volts decays with 10 ns from the start, and a large one stops at 60 ns. A 10 MHz tone
+    of `check_only` volts runs from 70 to 80 ns, inside the check window alone."""
     time = uneven_time(STOP, mean_step=3e-12, seed=seed)
     pin = amplitude(tone_dbm)
     product = GAIN * pin * 10 ** (-(iip2_dbm - tone_dbm) / 20)
@@ -33,6 +34,7 @@ def two_tone_record(path, tone_dbm=-25.0, iip2_dbm=45.0, gains=(GAIN, GAIN), lo_
         + early * np.exp(-time / (10 * NS)) * np.cos(2 * np.pi * IM2_HZ * time + early_phase)
     )
     vif = np.where(time < 60 * NS, vif + tone(time, 0.2, IM2_HZ), vif)
+    vif = np.where((time >= 70 * NS) & (time < 80 * NS), vif + tone(time, check_only, IM2_HZ, np.pi / 2), vif)
     write(path, time, vrf=vrf, **{output: vif})
 
 
@@ -120,6 +122,21 @@ def test_small_residue_passes_the_check(tmp_path):
     figures = iip2.figures(tmp_path)
     assert figures["im2_change_pct"] < 1.0
     assert figures["iip2_dbm"] == pytest.approx(80.0, abs=0.2)
+
+
+@pytest.mark.parametrize("check_only, settled", [(1e-7, True), (4e-7, False)])
+def test_jitter_floor(tmp_path, check_only, settled):
+    # A -131.4 dBm product, and a tone in the check window alone that moves its phasor by about
+    # -155 dBm (7% of the product, under the jitter floor) or -145 dBm.
+    records(tmp_path, iip2_dbm=85.0, check_only=check_only)
+    if settled:
+        figures = iip2.figures(tmp_path)
+        assert figures["im2_dbm"] == pytest.approx(-131.4, abs=0.3)
+        assert 5.0 < figures["im2_change_pct"] < 10.0
+        assert figures["iip2_dbm"] == pytest.approx(85.0, abs=0.3)
+    else:
+        with pytest.raises(MeasureError, match="has not settled"):
+            iip2.figures(tmp_path)
 
 
 @pytest.mark.parametrize("window", [(80.0, 175.0), (75.0, 180.0)])

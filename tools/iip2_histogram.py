@@ -82,8 +82,8 @@ def plot(figures, source, output, command=COMMAND):
     tone = float(np.mean(figures["tone_dbm"]))
     if source == "schematic":
         source = "schematic with tank wire loads"
-    dress(axes, f"IIP2, HL, tt, two tones of {tone:.1f} dBm each at the pins, {source}", "IIP2 at the pins (dBm)",
-          "samples", legend={"fontsize": 8})
+    dress(axes, f"IIP2 over mismatch, HL, tt, {source}\ntwo tones of {tone:.1f} dBm each at the pins",
+          "IIP2 at the pins (dBm)", "samples", legend={"fontsize": 8})
     finish(figure, command, output)
 
 
