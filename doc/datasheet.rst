@@ -14,6 +14,8 @@ at 2.3 GHz the IF is 100 MHz.
 - Input 1 dB compression -12.6 dBm at the pins in HL at tt, -14.0 dBm at the worst corner (whole
   run, extracted)
 - IIP3 -2.8 dBm at the pins in HL at tt (``make twotone``, extracted, and the whole run's model)
+- IIP2 38.7 dBm at worst and 48.6 dBm median over 30 mismatch samples in HL at tt
+  (``make iip2-histogram``, schematic with tank wire loads)
 - Supply 1.5 to 1.95 V, 12.4 mW (LP) and 22.2 mW (HL) at 1.8 V, coils included (whole run,
   extracted)
 - Two static mode pins for four settings, no trim
@@ -382,6 +384,204 @@ For the LNA designer:
 - The figures are at the core's pins. Pads, ESD and bond wires are the chip's and are not in
   them, and the slow and fast corners have not been run.
 
+Second-order intercept
+----------------------
+
+We drive two tones of equal EMF at 2400 and 2410 MHz in HL. The IF then carries tones at 100
+and 110 MHz and the second-order product at 10 MHz, all read differentially at if_p/if_n by
+projection over 80 to 180 ns, which holds whole periods of every tone. The deck names each tone
+-25 dBm at the pins, and the pins receive -25.4 dBm each, because they see 94% of the EMF (RF
+levels, above). The intercept is IIP2 = P_in + (P_IF1 - P_IM2) in dBm at the pins, with P_in
+the measured pin power of one tone and P_IF1 the IF power of the same tone, and we give the
+lower of the two tones' figures. The gain beside it comes from a single tone of -30 dBm in the
+same run, since the two tones compress it by about 0.1 dB. LO-RF isolation is the 2.3 GHz power
+at the RF pins referred to 100 ohm, and LO-IF isolation the 2.3 GHz power at the IF outputs
+referred to 1 kohm, both below the 0 dBm LO and read in the two-tone window.
+
+Two checks guard the product:
+
+- A second window from 70 ns must give the same 10 MHz phasor within 5% of the product, or
+  within -150 dBm, the simulator's own jitter. In the HL samples the phasor moved by 0.51% at
+  most, and a 400 ns run of the worst sample gives the same product within 0.01 dB in every
+  window from 70 to 300 ns.
+- A product under -140 dBm gives only a lower bound on the intercept, which no row accepts.
+
+The product comes from mismatch, so the figures are over 30 fixed-seed mismatch samples at tt.
+They run on the schematic, at a fifth of the extraction's cost, with each tank net's extracted
+wiring capacitance as a load to ground (173.3 fF on tank_p and 171.4 fF on tank_n). With those
+loads the nominal schematic gives 13.389 dB of HL gain at tt, 0.078 dB under the extracted
+core's 13.466 dB (``make wire-load-gain``, 2026-12-25, 89 CPU-seconds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Median
+   * - IIP2, HL (iip2_hl)
+     - at least +40 dBm in every sample
+     - 38.7 dBm (sample 10)
+     - 48.6 dBm
+   * - LO-RF isolation (lo_rf_isolation)
+     - at least 40 dB in every sample
+     - 90.2 dB (sample 8)
+     - 102.3 dB
+   * - LO-IF isolation (lo_if_isolation)
+     - at least 40 dB in every sample
+     - 66.8 dB (sample 23)
+     - 77.8 dB
+
+The figures are from ``make iip2-histogram`` (``signoff sim signoff/oshmix_iip2.toml iip2
+--corner tt -j 2``) on 2026-12-25, schematic with tank wire loads, tt. Its 31 runs, the 30
+samples and the nominal, took 746 CPU-seconds, about 24 s each, and CI runs the same
+configuration. The gain of the samples spans 12.71 to 13.97 dB.
+
+.. image:: datasheet/iip2.png
+
+IIP2 of the 30 HL samples at tt (schematic with tank wire loads, ``make iip2-histogram``,
+``tools/iip2_histogram.py``, 2026-12-25). The dashed line is the row's limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - IIP2
+     - Sample
+     - IIP2
+     - Sample
+     - IIP2
+   * - 1
+     - 54.8 dBm
+     - 11
+     - 44.6 dBm
+     - 21
+     - 46.1 dBm
+   * - 2
+     - 73.9 dBm
+     - 12
+     - 44.3 dBm
+     - 22
+     - 49.1 dBm
+   * - 3
+     - 47.5 dBm
+     - 13
+     - 53.7 dBm
+     - 23
+     - 48.8 dBm
+   * - 4
+     - 47.1 dBm
+     - 14
+     - 52.9 dBm
+     - 24
+     - 54.7 dBm
+   * - 5
+     - 62.2 dBm
+     - 15
+     - 63.0 dBm
+     - 25
+     - 57.9 dBm
+   * - 6
+     - 50.1 dBm
+     - 16
+     - 48.5 dBm
+     - 26
+     - 46.7 dBm
+   * - 7
+     - 73.4 dBm
+     - 17
+     - 58.2 dBm
+     - 27
+     - 46.8 dBm
+   * - 8
+     - 39.3 dBm
+     - 18
+     - 40.4 dBm
+     - 28
+     - 41.8 dBm
+   * - 9
+     - 47.5 dBm
+     - 19
+     - 44.8 dBm
+     - 29
+     - 53.3 dBm
+   * - 10
+     - 38.7 dBm
+     - 20
+     - 48.2 dBm
+     - 30
+     - 48.7 dBm
+
+Two samples miss the row, and its key stands in the pending list. Their product is made in the
+quad by the switches' threshold mismatch. The switches rectify the RF at their sources, and an
+offset between the switches into ifc_p and those into ifc_n splits the rectified 10 MHz current
+unequally. With the switch offsets of sample 8 set to zero it reads 69.3 dBm. The four lowest
+intercepts are also the four lowest LO-RF isolations. Of three attempts on scratch copies of the
+cells, switches of 40 um by 0.3 um in place of 20 um by 0.15 um hold every sample above the row
+(worst 43.2 dBm, median 53.0 dBm) and raise the gain by 0.65 to 0.88 dB, at a cost of up to
+0.69 dB of P1dB and 43 mV of sink margin (Design failures, Second-order intercept failures).
+That change needs the quad redrawn and is not in the cells, so every figure here is of the
+present quad.
+
+Low-power mode and the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same 30 samples in LP give a worst IIP2 of 42.1 dBm (sample 8) and a median of 53.8 dBm,
+with LO-RF isolation of 90.7 dB and LO-IF isolation of 73.3 dB at worst (schematic with tank
+wire loads, tt, ``make iip2-more``, 2026-12-25). The 31 runs took 21 to 34 s each by their file
+times. No row holds LP.
+
+On the extracted core without mismatch only the layout's own asymmetry makes the product, and
+the intercept is 70 dBm or more. These nominal runs say nothing about mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LP IIP2
+     - HL IIP2
+     - LO-RF, worse mode
+     - LO-IF, worse mode
+   * - tt
+     - 73.0 dBm
+     - 84.3 dBm
+     - 118.9 dB
+     - 86.4 dB
+   * - slow
+     - 70.3 dBm
+     - 75.2 dBm
+     - 120.1 dB
+     - 88.0 dB
+   * - fast
+     - 80.8 dBm
+     - at least 89.8 dBm
+     - 117.2 dB
+     - 85.8 dB
+
+The figures are from ``signoff sim sweeps/iip2.toml iip2 --corner tt,slow,fast --at hl=0,1 -j 2``
+of ``make iip2-more`` on 2026-12-25, extracted. The six runs took 980 CPU-seconds, about 160 s
+each. The product lies at -120 to -135 dBm, and at fast in HL it falls under -140 dBm, so only
+a bound is given there. An extracted HL run at tt without RF (``make iip2-more``, 168
+CPU-seconds) leaves -178.4 dBm in the 10 MHz bin, so none of these products is a residue of
+the LO alone.
+
+I path of the I/Q core
+~~~~~~~~~~~~~~~~~~~~~~
+
+The I path of ``oshmix_iq``, with both LOs running, on its schematic with its own tank wire
+loads (192.1 fF on tank_p and 186.1 fF on tank_n), gives over 10 samples at tt a worst IIP2 of
+40.8 dBm (sample 2) and a median of 48.0 dBm. LO-RF isolation is 96.1 dB and LO-IF isolation
+66.6 dB at worst, and the gain spans 13.00 to 14.69 dB (``make iip2-iq``, 2026-12-25, 352
+CPU-seconds for the 10 runs). Its product settles more slowly than the single core's, so its
+windows start at 110 and 120 ns. No row holds the I path.
+
+Not run:
+
+- Mismatch samples at slow and fast, and at other temperatures.
+- The I/Q core's wire-load gain against its extraction, and its Q path.
+- The 30 samples on the extracted core, whose runs take about 160 s each against 24 s.
+- The switch change of the third attempt on the drawn core, and in LP.
+
 Sign-off rows
 -------------
 
@@ -530,6 +730,24 @@ of process, supply and temperature found by ``make crossings`` (``doc/crossings.
      - ss, 1.95 V, -40 C
      - ``signoff run signoff/oshmix_crossings.toml``
      - extracted
+   * - IIP2, HL, every mismatch sample (iip2_hl), pending
+     - at least +40 dBm
+     - 38.7 dBm
+     - tt, sample 10
+     - ``make iip2-histogram``
+     - schematic with tank wire loads
+   * - LO-RF isolation, every IIP2 sample (lo_rf_isolation)
+     - at least 40 dB
+     - 90.2 dB
+     - tt, sample 8
+     - ``make iip2-histogram``
+     - schematic with tank wire loads
+   * - LO-IF isolation, every IIP2 sample (lo_if_isolation)
+     - at least 40 dB
+     - 66.8 dB
+     - tt, sample 23
+     - ``make iip2-histogram``
+     - schematic with tank wire loads
 
 The specification holds mode settling on the schematic transistors. The whole run holds it on
 the extracted core at every corner, which includes the wiring the schematic leaves out. The

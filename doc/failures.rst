@@ -404,3 +404,102 @@ Swept parameter refused in the mode-edge deck
   up to its first space, and the expressions had spaces around their operators.
 - Fix: the expressions are written without spaces, with a comment in the deck saying why.
 - Run: ``make mode-edges`` on the schematic while the deck was written, 2026-12-25.
+
+Second-order intercept failures
+-------------------------------
+
+Intercept under +40 dBm in two mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: the own row ``iip2_hl`` read 38.70 dBm in sample 10 and 39.30 dBm in sample 8 of
+  30, against +40 dBm. The median is 48.6 dBm and the next lowest samples read 40.44 and
+  41.79 dBm.
+- Cause: threshold mismatch of the quad switches. The two tones beat at 10 MHz, and the
+  switches rectify the RF at their sources, which carry 5.6 to 7.0 mV of 10 MHz in common mode.
+  Equal switches split the rectified current equally between ifc_p and ifc_n. In sample 8 the
+  switches into ifc_n sit 8.4 mV above those into ifc_p (2.7 sigma), and because every switch
+  passes through weak inversion at each LO crossing, that offset moves the split by several
+  percent. The product is already at the quad outputs before the followers (90 uV against
+  65 uV at the IF pins in sample 8, in phase). With the eight switch units' threshold offsets
+  set to zero by ``alter`` after the parse, sample 8 reads 69.3 dBm and sample 10 54.9 dBm.
+  With every other device's offset set to zero and the switches kept, sample 8 reads 39.8 dBm.
+  The four lowest intercepts are also the four lowest LO-RF isolations (90.2 to 95.0 dB),
+  since the same switch offsets let the LO through to the tank.
+- Fix: none carried into the cells. Three attempts on scratch copies of the cells follow. The
+  third holds +40 dBm in every sample and waits for a decision, because it needs the quad
+  redrawn.
+- Run: ``signoff sim signoff/oshmix_iip2.toml iip2 --corner tt -j 2``, then the sample 8 and
+  10 decks rerun with inner nodes saved and with groups of devices made nominal, 2026-12-25.
+  A deck that signoff wrote draws the same sample only with ``set ngbehavior=hsa`` in
+  ``.spiceinit``, as signoff runs it. Without it sample 8 read 50.4 dBm.
+
+Attempt 1, wider switches
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Tried: each switch 40 um wide in place of 20 um (two 20 um units of four fingers), L still
+  0.15 um. Twice the gate area should cut the threshold offsets by 1.4.
+- Result: samples 8 and 10 fell to 38.0 dBm each, and the HL gain rose by 0.87 dB. The wider
+  switches run at half the current density, which we take to lengthen their time in weak
+  inversion at each crossing by more than the smaller offsets gain. Not run on the other
+  samples.
+- Run: the sample 8 and 10 decks of the run above with the scratch quad, 2026-12-25.
+
+Attempt 2, longer switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Tried: L = 0.3 um for the switches, their dummies and the vb_lo replica, widths unchanged.
+  The gate area doubles and the switches run at a higher overdrive.
+- Result: worst 45.6 dBm (sample 10), median 55.5 dBm over the 30 samples. The cost is gain.
+  On the schematic LP gain falls by 1.30, 0.89 and 1.65 dB at tt, slow and fast (4.57 dB at
+  fast, under the own row's 6 dB) and HL gain by 0.68 to 1.55 dB. P1dB improves by 0.1 to
+  0.3 dB, and the sink margin falls by 13 to 34 mV. Rejected for the gain.
+- Run: the 30 sample decks with the scratch cells (11.8 CPU-minutes), and
+  ``signoff sim`` of a scratch copy of ``signoff/oshmix.toml`` on the scratch schematic,
+  conversion, compression, power and headroom at tt, slow and fast, 2026-12-25.
+
+Attempt 3, switches twice as wide and twice as long
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Tried: each switch 40 um by 0.3 um (two 20 um units of four 5 um fingers), so W/L and the
+  overdrive stay as they were and the gate area is four times larger. The dummies are 0.3 um
+  long, and the vb_lo replica is two 5 um fingers at 0.3 um, so it keeps the switches' current
+  density.
+- Result: worst 43.2 dBm (sample 10), median 53.0 dBm, every sample above +40 dBm. Sample 8
+  reads 44.6 dBm. LO-RF isolation is 95.2 dB at worst and LO-IF 66.6 dB. Against the
+  schematic of the present cells, LP gain rises by 0.65 to 0.68 dB and HL gain by 0.85 to
+  0.88 dB at the three corners, and P1dB falls by 0.41 dB at tt and slow and by 0.69 dB at fast
+  (-14.86 dBm at slow). Supply power moves by 0.04 mW. The sink margin falls by 28, 13 and 43 mV
+  at tt, slow and fast (0.224 V at fast), and the offset over 10 samples at slow, -40 and 85 C,
+  falls from 5.85 to 3.09 mV. Every row that was run still holds on the schematic, and mode
+  settling and the model rows were not run. The quad layout would have to be redrawn, with four
+  times the switch gate area on the LO pins and twice the source junctions on the tank, so the
+  tank wire loads and tuning must be checked again on the extraction.
+- Run: the 30 sample decks with the scratch cells (11.9 CPU-minutes), ``signoff sim`` of the
+  scratch configuration as in attempt 2, and its offset bench at slow with 10 samples,
+  2026-12-25.
+
+Settling check blind to the product's phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: a planted 10 MHz residue of 0.27 mV at 70 ns, decaying with 10 ns, passed the
+  intercept's settling check against a 0.68 uV product.
+- Cause: the check compared the product's magnitude in the windows from 70 and 80 ns, and at
+  that residue's phase both windows read about 12 uV.
+- Fix: the check compares the two windows' 10 MHz phasors, which a settled core makes equal,
+  and their difference must stay under 5% of the product. The 30 HL samples change by 0.51% at
+  most. The extracted core's products of -120 to -141 dBm then failed at fast in LP (7.7%),
+  although the phasor wandered without a trend from window to window by about -157 dBm. A
+  difference under -150 dBm is now taken as the simulator's jitter.
+- Run: ``python3 -m pytest -q tests/test_iip2.py``, and ``make iip2-more``, 2026-12-25.
+
+I/Q intercept read before its product settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: ``make iip2-iq`` failed in 9 of 10 samples, the product moving by 5.6 to 76.6%
+  between the windows from 50 and 60 ns.
+- Cause: the I/Q core's 10 MHz product settles more slowly than its balance. In a 400 ns run of
+  sample 1 it fell from -107.1 to -112.5 dBm between the windows from 50 and 110 ns and then
+  stayed within 0.01 dB. The single core's worst sample holds its product within 0.01 dB from
+  70 to 300 ns.
+- Fix: the I/Q two-tone record runs to 220 ns, and the windows start at 110 and 120 ns.
+- Run: ``make iip2-iq``, and sample 1 of it rerun to 400 ns, 2026-12-25.

@@ -67,10 +67,18 @@ low resistor and MIM).
 | Model gain against transistors, HG and LG | own row, at most 1 dB | 0.179 dB | 0.094 dB | 0.261 dB | model and extracted | |
 | Model gain, LP | at least 4 dB | 9.59 dB | 11.46 dB | 6.99 dB | model | |
 | IIP3, HL, from the model (stretch, tt only) | at least -8 dBm | -2.60 dBm | -4.86 dBm | -1.89 dBm | model | |
+| IIP2, HL, worst of 30 samples (pending) | own row, at least +40 dBm | 38.7 dBm | | | schematic with tank wire loads | |
+| LO-RF isolation, worst of the 30 IIP2 samples | own row, at least 40 dB | 90.2 dB | | | schematic with tank wire loads | |
+| LO-IF isolation, worst of the 30 IIP2 samples | own row, at least 40 dB | 66.8 dB | | | schematic with tank wire loads | |
 
 The LP figures of the whole run of 2026-12-24, before the LP currents were cut back, were
 12.54, 14.32 and 10.00 dB of gain and 18.44 mW at tt, and the HL figures moved by at most
 0.14 dB and 0.33 mW with the wider replica cascode (`doc/design_notes.rst`, Low-power mode).
+
+The three intercept rows are not from the whole run. They come from `make iip2-histogram` of
+2026-12-25, on the schematic with each tank net's extracted wiring capacitance as a load, and the
+IIP2 row is pending because two samples read 38.7 and 39.3 dBm (Design failures, Second-order
+intercept failures).
 
 The power limit applies at tt only. The fast-corner HL power is listed for reference. Before
 the RF levels were named at the pins, the headroom bench ran 6 dB hotter than its name, so its
@@ -217,6 +225,10 @@ Longer runs stay outside CI, and each prints its figures:
 | `make iq-isolation` | each LO's leak to the RF pins and to both IF outputs, both modes, extracted I/Q core at three corners | `doc/datasheet.rst` |
 | `make iq-crossings` | I/Q conversion and compression at four of the single core's worst crossings, extracted | `doc/crossings.rst` |
 | `make iq-mismatch` | the 30 samples of the I/Q mismatch rows and their histograms | `doc/datasheet.rst` |
+| `make iip2-histogram` | the 30 HL samples of the intercept and isolation rows at tt, schematic with tank wire loads, and their histogram | `doc/datasheet.rst` |
+| `make iip2-more` | the LP intercept over the same samples, the extracted core's nominal intercept in both modes at three corners, and an extracted run without RF | `doc/datasheet.rst` |
+| `make iip2-iq` | the intercept of the I/Q core's I path over 10 samples at tt, schematic with its tank wire loads | `doc/datasheet.rst` |
+| `make wire-load-gain` | the nominal HL gain of the schematic with tank wire loads beside the extracted core's at tt, failing past 0.3 dB | `doc/datasheet.rst` |
 | `make impedance-rc` | the impedance bench's drive and projection on an ideal 400 ohm and 300 fF | `tests/test_impedance.py` |
 | `make netlists` | types out the quad, IF load and IF buffer netlists of both cores from their scripts | `cells/` |
 | `make pictures` | the layout pictures of both cores | `doc/layout/` |
@@ -331,6 +343,10 @@ its first half, so these times are upper bounds.
 | headroom | 109 s | 99 s | 70 s |
 | model (three processes) | 318 s | 297 s | 305 s |
 | offset (60 runs, slow only) | | 3,040 s | |
+
+The intercept configuration (`signoff/oshmix_iip2.toml`) runs the schematic with its tank wire
+loads 31 times at tt, 30 samples and the nominal. In `make iip2-histogram` of 2026-12-25 the 31
+runs took 746 CPU-seconds, about 24 s each, and 6.4 minutes two at a time.
 
 The single core's configuration took 926 s of benches and 143 s for its two planted faults.
 The I/Q core's configuration took 892 s of benches and 52 s for the lo_q fault, and its benches
