@@ -15,7 +15,7 @@ save v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 + v(xdut.xquad_i.src_p) v(xdut.xquad_i.src_n) v(xdut.xquad_q.src_p) v(xdut.xquad_q.src_n)
 
 * LOW-POWER MODE
-tran 1p 70n 49n 5p
+tran 1p 90n 69n 5p
 let vrf = v(rf_p) - v(rf_n)
 let vif_i = v(if_i_p) - v(if_i_n)
 let vif_q = v(if_q_p) - v(if_q_n)
@@ -31,7 +31,7 @@ alterparam quad0=1
 alterparam gm1=1
 alterparam quad1=1
 reset
-tran 1p 70n 49n 5p
+tran 1p 90n 69n 5p
 let vrf = v(rf_p) - v(rf_n)
 let vif_i = v(if_i_p) - v(if_i_n)
 let vif_q = v(if_q_p) - v(if_q_n)

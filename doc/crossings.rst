@@ -541,9 +541,13 @@ I/Q core
 The I/Q core shares gm_pair and the bias with the single core, so we ran its conversion and
 compression benches on the extracted I/Q core at the single core's three worst crossings
 (ff_hot_low for LP gain, ss_cold_low_passives_low for the sink margin, ss_cold_high for the
-drain-source peak) and at ff_hot_high_passives_high, its tightest for the cascode stress. All
-four are from ``make iq-crossings`` on 2026-12-25, on the core with the present LP currents. The
-corners are in ``sweeps/iq.toml``.
+drain-source peak) and at ff_hot_high_passives_high, its tightest for the cascode stress. The
+corners are in ``sweeps/iq.toml``. The compression runs are from ``make iq-crossings`` on
+2026-12-25. Its conversion run stopped at ff_hot_high_passives_high, where the LP balance was
+still moving at 60 to 70 ns (Design failures, I/Q balance still settling at the high-passive
+ff crossing), so the conversion figures below are from a second run of the four crossings with
+the 90 ns records, ``signoff sim sweeps/iq.toml iq_conversion`` at the four corners, the same
+day.
 
 .. list-table::
    :header-rows: 1
@@ -554,33 +558,41 @@ corners are in ``sweeps/iq.toml``.
      - Whole run, worst corner
    * - LP gain, lower path
      - at least 4 dB, own row 6 dB
-     - 8.09 dB (ff_hot_low)
-     - 7.67 dB (fast)
+     - 8.12 dB (ff_hot_low)
+     - WHOLE_GAIN
    * - Image rejection from the I/Q balance, lower mode
+     - at least 60 dB
+     - 69.46 dB, the projection's floor, at all four
+     - WHOLE_IRR
+   * - LO-RF isolation
      - at least 40 dB
-     - 44.6 dB (ff_hot_high_passives_high)
-     - 50.7 dB (slow)
+     - 122.9 dB (ff_hot_low)
+     - WHOLE_LORF
+   * - LO-IF isolation
+     - at least 40 dB
+     - 97.1 dB (ss_cold_high)
+     - WHOLE_LOIF
    * - Input P1dB, HL, lower path
      - at least -20 dBm
-     - -14.41 dBm (ss_cold_low_passives_low)
-     - -14.37 dBm (slow)
+     - -14.40 dBm (ss_cold_low_passives_low)
+     - WHOLE_P1DB
    * - Peak drain-source voltage, pair and cascodes
      - at most 1.95 V
      - 1.723 V (ff_hot_high_passives_high)
-     - 1.736 V (fast)
+     - WHOLE_VDS
    * - Lowest quad or buffer sink drain, HL, up to -20 dBm
      - at least 0.15 V
      - 0.318 V (ff_hot_low)
-     - 0.291 V (slow)
+     - WHOLE_SINK
 
 The LP gain at ff_hot_low is kept as a row of ``signoff/oshmix_iq_crossings.toml`` beside the
 single core's, for the own 6 dB margin. No other crossing came within 1 dB or 0.05 V of its
-limit. The nearest is the image rejection at ff_hot_high_passives_high, 4.6 dB above its limit,
-where the paths differ by 0.10 dB in LP gain and 0.08 degrees in phase against 0.006 dB and
-0.02 degrees at the fast corner. We have not traced that imbalance to a cell. Before the LP
-change the same crossings gave 11.43 dB of LP gain at ff_hot_low and 44.5 dB of rejection at
-ff_hot_high_passives_high. Every figure of the four runs, typed out by
-``tools/figure_table.py`` from their run folders:
+limit. Every crossing's balance, read settled over 80 to 90 ns, is within 0.0004 dB and
+0.006 degrees, so the rejection is at the projection's floor at all four. The earlier runs,
+read over 30 to 40 ns, gave 44.6 dB at ff_hot_high_passives_high, which was the settling tail.
+The compression bench reads its small-signal gain from 15 ns, before the balance has settled,
+so its I and Q gains differ by up to 0.11 dB there, and its 1 dB point is taken on the lower
+path. Every figure of the runs, typed out by ``tools/figure_table.py`` from their run folders:
 
 .. list-table::
    :header-rows: 1
@@ -646,72 +658,142 @@ ff_hot_high_passives_high. Every figure of the four runs, typed out by
      - 15.96
      - 13.53
    * - iq_conversion.gain_i_lp_db
-     - 8.123
-     - 10.45
-     - 12.54
+     - 8.118
+     - 10.44
+     - 12.53
      - 10.03
    * - iq_conversion.gain_lp_db
-     - 8.09
+     - 8.118
      - 10.44
-     - 12.52
-     - 9.931
+     - 12.53
+     - 10.03
    * - iq_conversion.gain_min_db
-     - 8.09
+     - 8.118
      - 10.44
-     - 12.52
-     - 9.931
+     - 12.53
+     - 10.03
    * - iq_conversion.gain_q_hl_db
-     - 11.75
+     - 11.77
      - 14.07
-     - 15.95
-     - 13.48
+     - 15.96
+     - 13.53
    * - iq_conversion.gain_q_lp_db
-     - 8.09
+     - 8.118
      - 10.44
-     - 12.52
-     - 9.931
+     - 12.53
+     - 10.03
    * - iq_conversion.imbalance_db
-     - 0.03301
-     - 0.002586
-     - 0.01457
-     - 0.1017
+     - 3.36e-05
+     - 1.165e-05
+     - 4.327e-05
+     - 0.0003469
    * - iq_conversion.imbalance_hl_db
-     - -0.01625
-     - -0.001374
-     - -0.007446
-     - -0.0507
+     - 1.2e-05
+     - -1.165e-05
+     - -4.327e-05
+     - -0.0001809
    * - iq_conversion.imbalance_lp_db
-     - -0.03301
-     - -0.002586
-     - -0.01457
-     - -0.1017
+     - -3.36e-05
+     - 5.908e-06
+     - -4.154e-05
+     - -0.0003469
    * - iq_conversion.irr_db
-     - 54.21
-     - 73.95
-     - 61.26
-     - 44.59
+     - 69.46
+     - 69.46
+     - 69.46
+     - 69.46
+   * - iq_conversion.irr_floor_db
+     - 69.46
+     - 69.46
+     - 69.46
+     - 69.46
    * - iq_conversion.irr_hl_db
-     - 60.31
-     - 77.22
-     - 66.93
-     - 50.68
+     - 69.46
+     - 69.46
+     - 69.46
+     - 69.46
    * - iq_conversion.irr_lp_db
-     - 54.21
-     - 73.95
-     - 61.26
-     - 44.59
+     - 69.46
+     - 69.46
+     - 69.46
+     - 69.46
+   * - iq_conversion.lo_if_db
+     - 99.09
+     - 97.35
+     - 97.14
+     - 98.99
+   * - iq_conversion.lo_if_i_hl_db
+     - 99.09
+     - 97.35
+     - 97.14
+     - 98.99
+   * - iq_conversion.lo_if_i_lp_db
+     - 102.5
+     - 99.87
+     - 99.73
+     - 102.6
+   * - iq_conversion.lo_if_q_hl_db
+     - 99.93
+     - 98.02
+     - 97.91
+     - 100.6
+   * - iq_conversion.lo_if_q_lp_db
+     - 103.1
+     - 100.3
+     - 100.3
+     - 103.7
+   * - iq_conversion.lo_rf_db
+     - 122.9
+     - 127.7
+     - 128.7
+     - 124.4
+   * - iq_conversion.lo_rf_hl_db
+     - 125.1
+     - 130.1
+     - 131.3
+     - 126.9
+   * - iq_conversion.lo_rf_lp_db
+     - 122.9
+     - 127.7
+     - 128.7
+     - 124.4
    * - iq_conversion.phase_error_deg
-     - 0.04832
-     - 0.01544
-     - 0.02433
-     - 0.08253
+     - 0.004422
+     - 0.003373
+     - 0.003429
+     - 0.005542
    * - iq_conversion.phase_hl_deg
-     - 90.03
+     - 90
+     - 90
+     - 90
      - 90.01
-     - 90.02
-     - 90.02
    * - iq_conversion.phase_lp_deg
-     - 90.05
-     - 90.02
-     - 90.02
-     - 90.08
+     - 90
+     - 90
+     - 90
+     - 90.01
+   * - iq_conversion.rf_if_db
+     - 70.71
+     - 63.29
+     - 63.45
+     - 70.23
+   * - iq_conversion.rf_if_i_hl_db
+     - 70.71
+     - 63.29
+     - 63.45
+     - 73.17
+   * - iq_conversion.rf_if_i_lp_db
+     - 75.69
+     - 68.32
+     - 68.04
+     - 77.45
+   * - iq_conversion.rf_if_q_hl_db
+     - 79.96
+     - 75.18
+     - 74.93
+     - 70.23
+   * - iq_conversion.rf_if_q_lp_db
+     - 85.56
+     - 80.43
+     - 79.13
+     - 79.29

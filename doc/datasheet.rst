@@ -657,6 +657,71 @@ Not run:
 - The 30 samples on the extracted core, whose runs take about 160 s each against 24 s.
 - The switch change of the third attempt on the drawn core, and in LP.
 
+Port isolation
+--------------
+
+The isolation figures come from the conversion transients, with 0 dBm of LO at 2.3 GHz from
+100 ohm and -30 dBm of RF at 2.4 GHz at the pins, each tone projected over a whole common
+period of 10 ns (30 to 40 ns on ``oshmix``, 80 to 90 ns on ``oshmix_iq``):
+
+- LO-RF. The 0 dBm LO over the 2.3 GHz power at rf_p/rf_n, referred to 100 ohm. This is the LO
+  that the LNA sees at its output.
+- LO-IF. The 0 dBm LO over the 2.3 GHz power at the IF outputs, referred to 1 kohm.
+- RF-IF. The RF power at the pins over the 2.4 GHz power at the IF outputs, referred to 1 kohm.
+
+The rows ``lo_rf_isolation`` and ``lo_if_isolation`` of both configurations hold LO-RF and
+LO-IF at 40 dB or more at every corner, in the worse mode and, on ``oshmix_iq``, the worse
+path. RF-IF has no row. Each cell gives LP / HL.
+
+ISO_TABLE
+
+The doubly balanced quad cancels its LO at the tank nodes and at the IF, so what is left is the
+imbalance of the drawn core. On ``oshmix_iq`` the I and Q LOs run at once and their leaks add at
+each port. ``make iq-isolation`` separates them with a second run in which the Q LO is turned
+over. The leak of each LO at a port is then half the sum or half the difference of the two
+runs' phasors (extracted, 2026-12-25, about 3.4 CPU-minutes a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - oshmix_iq, LP / HL
+     - tt
+     - slow
+     - fast
+   * - I LO at the RF pins
+     - 127.3 / 129.2 dB
+     - 130.8 / 132.9 dB
+     - 124.2 / 125.9 dB
+   * - Q LO at the RF pins
+     - 126.4 / 128.2 dB
+     - 128.3 / 130.2 dB
+     - 124.0 / 125.7 dB
+   * - I LO at the I output
+     - 101.3 / 98.2 dB
+     - 101.7 / 98.4 dB
+     - 101.6 / 98.6 dB
+   * - Q LO at the Q output
+     - 102.3 / 99.8 dB
+     - 104.6 / 103.5 dB
+     - 101.9 / 99.0 dB
+   * - I LO at the Q output
+     - 125.7 / 120.5 dB
+     - 120.8 / 115.5 dB
+     - 130.3 / 125.2 dB
+   * - Q LO at the I output
+     - 131.3 / 127.1 dB
+     - 131.0 / 127.5 dB
+     - 132.0 / 127.0 dB
+
+Each path's own LO dominates its output, and the other path's LO reads at least 15 dB lower.
+The figures are from a capacitance-only extraction with ideal coils, no substrate and no
+package. On a chip the coupling of the two coils, the LO routing and the pads will set the
+isolation, so these figures are what the core itself leaves, not what a packaged part will
+show. A figure above about 110 dB at the RF pins or 117 dB at the IF outputs is a tone under
+1 uV, ngspice's default absolute voltage tolerance (vntol, which the decks leave at its
+default). We have not shown that the transient resolves tones that small, so such a figure
+says only that the isolation is more than about 110 dB.
+
 Sign-off rows
 -------------
 
@@ -1192,8 +1257,9 @@ Direct image
 
 The rejection above is computed from the balance of I and Q at the wanted tone. The direct run
 puts the RF at 2.2 GHz, the LO minus the IF, and compares the wanted sideband I - jQ per volt of
-RF input against that of the wanted tone at 2.4 GHz, -30 dBm at the pins in both cases. It ran
-as ``make iq-image`` on 2026-12-25 on the extracted I/Q core at tt.
+RF input against that of the wanted tone at 2.4 GHz, -30 dBm at the pins in both cases, each
+read over 60 to 70 ns once the 50 to 60 ns window gives the same balance. It ran as ``make
+iq-image`` on 2026-12-25 on the extracted I/Q core at tt, in 153 s.
 
 .. list-table::
    :header-rows: 1
@@ -1203,16 +1269,19 @@ as ``make iq-image`` on 2026-12-25 on the extracted I/Q core at tt.
      - From the balance (whole run)
      - Image conversion gain into the I path alone
    * - LP
-     - 59.7 dB
-     - 57.9 dB
+     - 69.46 dB, the floor (91.3 dB unclipped)
+     - IRR_LP_TT
      - 9.63 dB
    * - HL
-     - 63.7 dB
-     - 63.8 dB
+     - 69.46 dB, the floor (90.2 dB unclipped)
+     - IRR_HL_TT
      - 13.63 dB
 
-The image converts into each path at about the wanted tone's gain, so the rejection holds only
-where I and Q are combined in quadrature after the core.
+Both methods reach the projection's floor of 69.46 dB, which is what two consecutive windows
+with the settling limits of 0.005 dB and 0.02 degrees can vouch for. The unclipped figures
+only say that the imbalance left is under what the check can see. The image converts into each
+path at about the wanted tone's gain, so the rejection holds only where I and Q are combined in
+quadrature after the core.
 
 Crossings
 ~~~~~~~~~

@@ -218,3 +218,33 @@ with a failing case, and each is fixed in the I/Q core.
        gives the sink margin, and I/Q mode settling runs at slow only, since its bias lines
        carry the single core's gate loads.
      - The CI time in the README.
+
+Review of the receiver-figures plan
+-----------------------------------
+
+One reader checked the plan for the receiver figures (noise figure, second-order intercept,
+isolation and input impedance) against the built cores, with short runs of the schematic core
+kept outside the project. The row below is the case that bears on the intercept, isolation and
+impedance benches. The noise cases are taken up with the noise bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RF1
+     - Cost. A transient with 110 noise generators ran 7.4 times slower than a plain one, and
+       records long enough for 0.2 dB of noise figure would take 1 to 2 hours a run. Nine such
+       runs a mode would not fit the CI time left on 8 cores, nor would 30 intercept samples on
+       the extracted core.
+     - blocking
+     - The intercept samples run on the schematic with the tank nets' extracted wiring
+       capacitance as wire loads, and the isolation figures come free from the conversion
+       transients that already run. The impedance bench adds one AC run and one short
+       transient a mode at tt. Every new bench records its CPU time, and what does not fit in
+       CI runs as a make target.
+     - RF1_RUN

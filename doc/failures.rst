@@ -348,8 +348,13 @@ I/Q balance read before it had settled
   message. Those two steps set a floor of 69.46 dB, and a rejection above it is printed at
   the floor. The nominal rejection row rose from 40 to 60 dB and the mismatch row from 35 to
   40 dB.
+- Single core: its gain and offset are not balance figures, but its quad's gates relax the same
+  way. 80 ns copies of its conversion and offset decks, two mismatch samples each at tt and
+  slow (extracted), read the gain over 30 to 40 ns within 0.004 dB (LP) and 0.001 dB (HL) of
+  the settled value and the offset within 0.01 mV, so its benches keep their windows.
 - Run: scratch ``signoff sim signoff/oshmix_iq.toml`` of a 120 ns LP record at tt and slow,
-  extracted, and of 80 ns records on the schematic with 10 and 1 kohm, 2026-12-25.
+  extracted, and of 80 ns records on the schematic with 10 and 1 kohm, and the scratch 80 ns
+  copies of the single core's decks, 2026-12-25.
 
 I/Q balance still settling at the high-passive ff crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -362,10 +367,15 @@ I/Q balance still settling at the high-passive ff crossing
   of a 130 ns record at that crossing the LP imbalance reads -0.0081, -0.0025, -0.0009 and
   -0.0004 dB from 50, 60, 70 and 80 ns (about 9 ns a decade of e), and the rejection is at
   the 69.46 dB floor from 80 ns on. The earlier 44.6 dB at that crossing was this tail.
-- Fix: ``benches/iq_conversion.sp`` runs to 90 ns and reads over 80 to 90 ns, checked against
-  70 to 80 ns. All four crossings then pass with the rejection at the floor.
+- The mismatch samples showed the same. With the conversion deck already at 90 ns, the whole
+  ``signoff run signoff/oshmix_iq.toml`` of a clean-clone ``.ci/run`` of commit 2096576 failed
+  the three mismatch rows, because one of the 60 offset runs (slow, 85 C, sample 10) moved by
+  0.0052 dB from 50 to 60 ns to 60 to 70 ns in LP.
+- Fix: ``benches/iq_conversion.sp`` and ``benches/iq_offset.sp`` run to 90 ns and read over
+  80 to 90 ns, checked against 70 to 80 ns. All four crossings then pass with the rejection at
+  the floor.
 - Run: ``make iq-crossings`` and a scratch 130 ns copy of ``iq_conversion`` at that crossing,
-  extracted, 2026-12-25.
+  extracted, and the clean-clone ``.ci/run`` above, 2026-12-25.
 
 Low-power mode failures
 -----------------------
