@@ -100,8 +100,20 @@ test: pytest layout signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The I/Q core's configuration, whose 60 mismatch runs take two fifths of the CPU time, runs beside
+# the others, so that its runs fill the cores the single core's long benches leave idle. Its
+# output is printed once both streams have ended, and either stream's failure fails the target.
+SIGNOFF_BESIDE := signoff/oshmix_iq.toml
+
 signoff: setup
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@configs() { for config in "$$@"; do signoff run $$config || return 1; done; }; \
+	configs $(SIGNOFF_BESIDE) >build/signoff_beside.log 2>&1 & beside=$$!; \
+	configs $(filter-out $(SIGNOFF_BESIDE),$(CONFIGS)); status=$$?; \
+	wait $$beside; beside_status=$$?; \
+	echo "== $(SIGNOFF_BESIDE), run beside the others (build/signoff_beside.log)"; \
+	cat build/signoff_beside.log; \
+	test $$status = 0 && test $$beside_status = 0
 
 # DESIGN SWEEPS
 # Outside CI. Each prints its figures and leaves spec/table.md in its run folder.

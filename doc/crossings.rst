@@ -547,7 +547,8 @@ corners are in ``sweeps/iq.toml``. The compression runs are from ``make iq-cross
 still moving at 60 to 70 ns (Design failures, I/Q balance still settling at the high-passive
 ff crossing), so the conversion figures below are from a second run of the four crossings with
 the 90 ns records, ``signoff sim sweeps/iq.toml iq_conversion`` at the four corners, the same
-day.
+day. The last column is the whole run, the clean-clone ``.ci/run`` of commit 732a5b2 on the same
+day, at the three sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -559,31 +560,31 @@ day.
    * - LP gain, lower path
      - at least 4 dB, own row 6 dB
      - 8.12 dB (ff_hot_low)
-     - WHOLE_GAIN
+     - 7.67 dB (fast)
    * - Image rejection from the I/Q balance, lower mode
      - at least 60 dB
      - 69.46 dB, the projection's floor, at all four
-     - WHOLE_IRR
+     - 69.46 dB, the floor, at all three
    * - LO-RF isolation
      - at least 40 dB
      - 122.9 dB (ff_hot_low)
-     - WHOLE_LORF
+     - 122.9 dB (fast)
    * - LO-IF isolation
      - at least 40 dB
      - 97.1 dB (ss_cold_high)
-     - WHOLE_LOIF
+     - 98.0 dB (tt)
    * - Input P1dB, HL, lower path
      - at least -20 dBm
      - -14.40 dBm (ss_cold_low_passives_low)
-     - WHOLE_P1DB
+     - -14.37 dBm (slow)
    * - Peak drain-source voltage, pair and cascodes
      - at most 1.95 V
      - 1.723 V (ff_hot_high_passives_high)
-     - WHOLE_VDS
+     - 1.736 V (fast)
    * - Lowest quad or buffer sink drain, HL, up to -20 dBm
      - at least 0.15 V
      - 0.318 V (ff_hot_low)
-     - WHOLE_SINK
+     - 0.291 V (slow)
 
 The LP gain at ff_hot_low is kept as a row of ``signoff/oshmix_iq_crossings.toml`` beside the
 single core's, for the own 6 dB margin. No other crossing came within 1 dB or 0.05 V of its

@@ -20,13 +20,21 @@ at 2.3 GHz the IF is 100 MHz.
   extracted)
 - Two static mode pins for four settings, no trim
 - Drawn core 313.1 um by 215.3 um (67,415 um2, ``make layout``)
+- Input impedance 6.2 kohm (LP) and 6.7 kohm (HL) in parallel with 203 to 205 fF at 2.4 GHz,
+  differential, tt (``signoff sim``, extracted)
+- LO-RF isolation more than 110 dB and LO-IF isolation 85.4 dB or more at every corner (whole
+  run, extracted, no package)
+- IIP2 +48.6 dBm median and +38.7 dBm worst of 30 mismatch samples in HL at tt, under the own
+  +40 dBm row in two samples (``make iip2-histogram``, schematic with tank wire loads)
+- Absolute maximum RF input -8.6 dBm at the pins, where the first MOSFET passes 1.95 V
+  (``make abs-max``, extracted, both cores, three corners)
 - I/Q core ``oshmix_iq`` on the same transconductor: 10.5 dB (LP) and 14.1 dB (HL) at tt, image
-  rejection from the I/Q balance 57.9 dB at tt and 42.6 dB worst of 60 mismatch runs, 13.5 mW
-  in LP and 24.5 mW in HL at tt (I/Q whole run, extracted)
+  rejection from the I/Q balance at the projection's 69.46 dB floor at every corner and 49.1 dB
+  worst of 60 mismatch runs, 13.5 mW in LP and 24.5 mW in HL at tt (I/Q whole run, extracted)
 
 Every figure below names its run and says whether it comes from the extracted layout of the
 drawn core, the schematic netlists or the Verilog-A model. Runs named "whole run" are the
-``signoff run signoff/oshmix.toml`` of ``.ci/run`` on a clean clone of commit 186f127 on
+``signoff run signoff/oshmix.toml`` of ``.ci/run`` on a clean clone of commit 732a5b2 on
 2026-12-25, which extracts the drawn top from ``build/layout/oshmix.gds`` and simulates that
 netlist at every corner. It ended SIGNOFF PASS, with both planted faults caught. The crossing
 rows come from ``signoff run signoff/oshmix_crossings.toml`` of the same run.
@@ -673,7 +681,50 @@ The rows ``lo_rf_isolation`` and ``lo_if_isolation`` of both configurations hold
 LO-IF at 40 dB or more at every corner, in the worse mode and, on ``oshmix_iq``, the worse
 path. RF-IF has no row. Each cell gives LP / HL.
 
-ISO_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Core, figure (dB, LP / HL)
+     - tt
+     - slow
+     - fast
+   * - oshmix, LO-RF
+     - 118.5 / 122.7
+     - 119.8 / 124.1
+     - 116.7 / 120.7
+   * - oshmix, LO-IF
+     - 93.4 / 85.6
+     - 95.0 / 86.5
+     - 92.8 / 85.4
+   * - oshmix, RF-IF
+     - 68.1 / 64.8
+     - 66.3 / 63.3
+     - 70.4 / 66.9
+   * - oshmix_iq, LO-RF
+     - 126.0 / 128.5
+     - 129.1 / 131.8
+     - 122.9 / 125.0
+   * - oshmix_iq, LO-IF, I output
+     - 101.1 / 98.0
+     - 101.2 / 98.2
+     - 101.4 / 98.3
+   * - oshmix_iq, LO-IF, Q output
+     - 101.7 / 98.8
+     - 102.1 / 99.6
+     - 101.9 / 99.0
+   * - oshmix_iq, RF-IF, I output
+     - 71.7 / 66.7
+     - 72.0 / 67.2
+     - 73.1 / 67.9
+   * - oshmix_iq, RF-IF, Q output
+     - 82.3 / 77.4
+     - 78.3 / 72.8
+     - 86.0 / 79.5
+
+The figures are from the whole runs (``conversion`` and ``iq_conversion``, extracted). The
+lowest LO-IF of either core, 85.4 dB on ``oshmix`` in HL at fast, is 45.4 dB above the row.
+HL leaks 3 to 9 dB more LO to the IF than LP on both cores, and each I/Q output leaks 6 to
+13 dB less than the single core's output. We have not traced either difference to a device.
 
 The doubly balanced quad cancels its LO at the tank nodes and at the IF, so what is left is the
 imbalance of the drawn core. On ``oshmix_iq`` the I and Q LOs run at once and their leaks add at
@@ -846,6 +897,24 @@ of process, supply and temperature found by ``make crossings`` (``doc/crossings.
      - fast
      - whole run
      - model
+   * - LO-RF isolation, worse mode (lo_rf_isolation)
+     - at least 40 dB
+     - 116.7 dB
+     - fast
+     - whole run
+     - extracted
+   * - LO-IF isolation, worse mode (lo_if_isolation)
+     - at least 40 dB
+     - 85.4 dB
+     - fast
+     - whole run
+     - extracted
+   * - Input impedance, AC and transient apart (impedance_methods)
+     - at most 10%
+     - 5.6%
+     - tt
+     - whole run
+     - extracted
    * - Conversion gain, LP, crossing (gain_lp)
      - at least 4 dB
      - 7.31 dB
@@ -1150,8 +1219,11 @@ Rows
 ~~~~
 
 The figures come from the whole ``signoff run signoff/oshmix_iq.toml`` of ``.ci/run`` on a
-clean clone of commit 186f127 on 2026-12-25, on the extracted layout of the drawn I/Q core at
-every corner. It ended SIGNOFF PASS, and the planted lo_q swap failed the row ``irr``.
+clean clone of commit 732a5b2 on 2026-12-25, on the extracted layout of the drawn I/Q core at
+every corner. It ended SIGNOFF PASS, and the planted lo_q swap failed the row ``irr``. Each
+balance figure is read over 80 to 90 ns, once the 70 to 80 ns window gives the same gain
+imbalance within 0.005 dB and phase within 0.02 degrees. A rejection above 69.46 dB, what those
+two limits can vouch for, is printed at that floor.
 
 .. list-table::
    :header-rows: 1
@@ -1163,34 +1235,44 @@ every corner. It ended SIGNOFF PASS, and the planted lo_q swap failed the row ``
      - fast
    * - Conversion gain, lowest path and mode (function)
      - at least 4 dB
-     - 10.49 dB
-     - 12.67 dB
+     - 10.51 dB
+     - 12.72 dB
      - 7.67 dB
    * - Conversion gain, LP, lower path (gain_lp, gain_lp_margin)
      - at least 4 dB, own row 6 dB
-     - 10.49 dB
-     - 12.67 dB
+     - 10.51 dB
+     - 12.72 dB
      - 7.67 dB
    * - Conversion gain, HL, I / Q
      -
-     - 14.14 / 14.13 dB
-     - 16.16 / 16.14 dB
-     - 11.39 / 11.38 dB
+     - 14.14 / 14.14 dB
+     - 16.17 / 16.17 dB
+     - 11.39 / 11.39 dB
    * - Gain imbalance Q over I, LP / HL
      -
-     - -0.021 / -0.011 dB
-     - -0.050 / -0.024 dB
-     - -0.006 / -0.003 dB
+     - -0.00004 / -0.00002 dB
+     - -0.0002 / -0.0001 dB
+     - 0.00001 / 0.00003 dB
    * - Q minus I phase, LP / HL
      -
-     - 90.03 / 90.02 deg
-     - 90.04 / 90.01 deg
-     - 90.02 / 90.02 deg
+     - 90.004 / 90.004 deg
+     - 90.004 / 90.004 deg
+     - 90.004 / 90.004 deg
    * - Image rejection from the I/Q balance, lower mode (irr)
+     - at least 60 dB
+     - 69.46 dB, the floor
+     - 69.46 dB, the floor
+     - 69.46 dB, the floor
+   * - LO-RF isolation, worse mode (lo_rf_isolation)
      - at least 40 dB
-     - 57.9 dB
-     - 50.7 dB
-     - 68.1 dB
+     - 126.0 dB
+     - 129.1 dB
+     - 122.9 dB
+   * - LO-IF isolation, worse mode and path (lo_if_isolation)
+     - at least 40 dB
+     - 98.0 dB
+     - 98.2 dB
+     - 98.3 dB
    * - Input P1dB, HL, lower path (p1db_hl)
      - at least -20 dBm
      - -12.66 dBm
@@ -1221,11 +1303,20 @@ every corner. It ended SIGNOFF PASS, and the planted lo_q swap failed the row ``
      - 0.338 V
      - 0.291 V
      - 0.343 V
+   * - Input impedance, AC and transient apart (impedance_methods, tt only)
+     - at most 10%
+     - 4.6%
+     -
+     -
    * - Mode settling, worse edge and path (mode_settling, slow only)
      - at most 200 ns
      -
      - 90 ns
      -
+
+Read over 30 to 40 ns, before the fix of Design failures (I/Q balance read before it had
+settled), the same core gave 57.9, 50.7 and 68.1 dB of rejection at tt, slow and fast. Those
+figures were the tail of the gate bias settling, not the balance.
 
 The mismatch rows run one deck a sample at slow, -40 and 85 C, 30 samples at each, with the RF
 on at -30 dBm at the pins, both modes in each deck.
@@ -1238,19 +1329,21 @@ on at -30 dBm at the pins, both modes in each deck.
      - Worst of 60 runs
    * - IF offset, both paths and modes (offset)
      - at most 30 mV
-     - 9.68 mV (-40 C, sample 10)
+     - 9.57 mV (-40 C, sample 10)
    * - Image rejection from the I/Q balance, lower mode (irr_mismatch)
-     - at least 35 dB
-     - 42.6 dB (85 C, sample 10)
+     - at least 40 dB
+     - 49.1 dB (-40 C, sample 22)
    * - Lowest quad sink drain (sink_margin_mismatch)
      - at least 0.15 V
-     - 0.365 V (85 C, sample 22)
+     - 0.373 V (85 C, sample 22)
 
 .. image:: datasheet/iq_mismatch.png
 
 IF offset of both paths and image rejection of the 60 mismatch runs of the whole run (extracted,
 ``tools/iq_histogram.py``, or ``make iq-mismatch`` for a fresh run of the same samples). The
-offsets have a sigma of 3.16 mV over both paths and modes, and the median rejection is 51.5 dB.
+offsets have a sigma of 3.17 mV over both paths and modes, and the median rejection is 60.6 dB.
+13 of the 60 runs read the 69.46 dB floor. Each run is read over 80 to 90 ns, once the 70 to
+80 ns window gives the same balance.
 
 Direct image
 ~~~~~~~~~~~~
@@ -1270,11 +1363,11 @@ iq-image`` on 2026-12-25 on the extracted I/Q core at tt, in 153 s.
      - Image conversion gain into the I path alone
    * - LP
      - 69.46 dB, the floor (91.3 dB unclipped)
-     - IRR_LP_TT
+     - 69.46 dB, the floor
      - 9.63 dB
    * - HL
      - 69.46 dB, the floor (90.2 dB unclipped)
-     - IRR_HL_TT
+     - 69.46 dB, the floor
      - 13.63 dB
 
 Both methods reach the projection's floor of 69.46 dB, which is what two consecutive windows
@@ -1287,10 +1380,11 @@ Crossings
 ~~~~~~~~~
 
 ``make iq-crossings`` runs the I/Q conversion and compression benches on the extracted I/Q core
-at four of the single core's worst crossings, on 2026-12-25. The lowest LP gain, 8.09 dB at ff,
-1.5 V, 85 C, is held by the own 6 dB row of ``signoff/oshmix_iq_crossings.toml``. No other
-figure came within 1 dB or 0.05 V of its limit. The lowest image rejection of the crossings is
-44.6 dB, at ff, 1.95 V, 85 C with high resistors and MIMs (Corner crossings, section I/Q core).
+at four of the single core's worst crossings, on 2026-12-25. The lowest LP gain, 8.12 dB at ff,
+1.5 V, 85 C, is held by the own 6 dB row of ``signoff/oshmix_iq_crossings.toml``. The image
+rejection is at the 69.46 dB floor at all four crossings, and the lowest isolation is 97.1 dB
+LO-IF at ss, 1.95 V, -40 C. No other figure came within 1 dB or 0.05 V of its limit (Corner
+crossings, section I/Q core).
 
 Layout
 ~~~~~~
@@ -1438,4 +1532,8 @@ Not covered
 - Noise is not characterised. ngspice has no periodic noise analysis, and the specification
   sets no noise row.
 - The RF input impedance has been run at tt only (Input impedance).
+- The second-order intercept is held over mismatch at tt only, on the schematic with estimated
+  tank wire loads, and two of its 30 samples miss the own row (Second-order intercept).
+- The isolation figures leave out the package, the substrate and the coupling of the two
+  coils (Port isolation).
 - The behavioural model covers the single core near 2.4 GHz only, and the I/Q core has none.

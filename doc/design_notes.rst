@@ -292,7 +292,9 @@ I/Q core
 
 The I/Q figures below come from the whole ``signoff run signoff/oshmix_iq.toml`` of the
 clean-clone ``.ci/run`` of commit 186f127 on 2026-12-25, on the extracted I/Q core, unless a
-figure says otherwise.
+figure says otherwise. The balance figures are from the run of commit 732a5b2, the same day,
+which reads the balance settled and gave the same gains, power and margins as that run to
+within 0.05 dB.
 
 - Split. Each half quad takes the full quad's bottom switch row, half its sink and one 1 pF
   coupling unit a side. Two 1 pF branches, each in series with twice the source impedance, load
@@ -317,19 +319,23 @@ figure says otherwise.
 - Buffer headroom. At the slow HL 1 dB point 1 kohm with 1 pF draws about 0.54 mA a side of
   the 0.9 mA. The lowest buffer sink drain up to -20 dBm is 0.291 V at slow, the I/Q core's
   lowest sink margin, against 0.15 V.
-- Balance. The two paths differ by at most 0.05 dB and 0.04 degrees at the three corners, which
-  gives 50.7 dB of image rejection at slow and 57.9 dB at tt. Mismatch dominates. Over the 60
-  runs at slow the worst is 42.6 dB against 35 dB, with a median of 51.5 dB. A hand
-  estimate put the switch timing error near 0.7 ps a switch. We have not split the measured
-  spread into its sources.
+- Balance. Read over 80 to 90 ns, once the window before gives the same balance, the two paths
+  differ by at most 0.0002 dB and 0.004 degrees at the three corners, so the rejection sits at
+  the projection's floor of 69.46 dB at every corner. Mismatch dominates. Over the 60 runs at
+  slow the worst is 49.1 dB (-40 C, sample 22) against 40 dB, with a median of 60.6 dB. A hand estimate put the
+  switch timing error near 0.7 ps a switch. We have not split the measured spread into its
+  sources. Read over 30 to 40 ns, the earlier runs gave 57.9 dB at tt, 50.7 dB at slow and
+  42.6 dB worst of 60, which was the switch gates' bias still settling (Design failures, I/Q
+  balance read before it had settled).
 - Offset. Each path keeps the single core's offset budget, and the doubled load's units match
-  as well as the single load's over their larger area. The worst of 60 runs is 9.68 mV and the
-  sigma over both paths and modes 3.16 mV, against 30 mV. Before the LP change they were
-  10.38 and 3.11 mV.
+  as well as the single load's over their larger area. The worst of 60 runs is 9.57 mV and the
+  sigma over both paths and modes 3.17 mV, against 30 mV (9.68 and 3.16 mV read over 30 to
+  40 ns). Before the LP change they were 10.38 and 3.11 mV.
 - Layout. The tank routes of each path add up to 108.1 um of 1.6 um metal2 and metal3, and the
   p routes of the two paths differ by 2.5 um (about 0.2 ohm), the spacing of gm_pair's tank
   pins. The channel's vss line carries both quads' sinks and all four followers, 6 mA at most,
-  on 4.5 um of metal1. The extracted paths differ by 0.021 dB in LP gain at tt.
+  on 4.5 um of metal1. Read settled, the extracted paths differ by under 0.0002 dB in gain at
+  every corner.
 - CPU. In the whole run, on the extracted core with the eight cores shared, iq_conversion took
   about 50 s a corner, iq_compression about 150 s, power about 45 s, iq_mode 286 s at slow and
   each iq_offset sample 72 s on average (file times of the run folders).

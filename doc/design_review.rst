@@ -247,4 +247,8 @@ impedance benches. The noise cases are taken up with the noise bench.
        transients that already run. The impedance bench adds one AC run and one short
        transient a mode at tt. Every new bench records its CPU time, and what does not fit in
        CI runs as a make target.
-     - RF1_RUN
+     - The CPU time section of the README: in the clean-clone ``.ci/run`` of commit 732a5b2 the
+       31 intercept runs took 955 s (131 s of wall time), the impedance benches 76 s and
+       164 s, and the 90 ns I/Q records 227 to 237 s a corner. ``make iq-isolation`` takes
+       about 3.4 CPU-minutes a corner and the extracted intercept runs of ``make iip2-more``
+       about 160 s each, outside CI. That CI run took 75.7 minutes on 8 cores.

@@ -43,7 +43,7 @@ LP), to hold the supply power under 26 mW.
 ## Results of the single core
 
 The extracted figures below come from the whole `signoff run signoff/oshmix.toml` of `.ci/run`
-on a clean clone of commit 186f127 (2026-12-25). signoff extracts the drawn top from its layout
+on a clean clone of commit 732a5b2 (2026-12-25). signoff extracts the drawn top from its layout
 (capacitance only) and simulates that netlist at every corner. The schematic figures beside them
 are from the first whole run on the schematic netlists, before the layout, the tank retune, the
 bias repairs and the low-power currents of today, and are kept for comparison. The model rows
@@ -69,6 +69,11 @@ low resistor and MIM).
 | Model gain against transistors, HG and LG | own row, at most 1 dB | 0.179 dB | 0.094 dB | 0.261 dB | model and extracted | |
 | Model gain, LP | at least 4 dB | 9.59 dB | 11.46 dB | 6.99 dB | model | |
 | IIP3, HL, from the model (stretch, tt only) | at least -8 dBm | -2.60 dBm | -4.86 dBm | -1.89 dBm | model | |
+| LO-RF isolation, worse mode | own row, at least 40 dB | 118.5 dB | 119.8 dB | 116.7 dB | extracted | |
+| LO-IF isolation, worse mode | own row, at least 40 dB | 85.6 dB | 86.5 dB | 85.4 dB | extracted | |
+| RF-IF isolation, worse mode | | 64.8 dB | 63.3 dB | 66.9 dB | extracted | |
+| Input impedance at 2.4 GHz, LP / HL, from the transient | | 6.22 / 6.74 kohm with 202.7 / 204.9 fF | | | extracted | |
+| Input impedance, AC and transient apart | own row, at most 10% | 5.6% | | | extracted | |
 | Absolute maximum RF input at the pins, worse mode (`make abs-max`) | | -8.64 dBm | -8.19 dBm | -8.60 dBm | extracted | |
 | IIP2, HL, worst of 30 samples (pending) | own row, at least +40 dBm | 38.7 dBm | | | schematic with tank wire loads | |
 | LO-RF isolation, worst of the 30 IIP2 samples | own row, at least 40 dB | 90.2 dB | | | schematic with tank wire loads | |
@@ -102,32 +107,40 @@ which CI runs. At that crossing the LP gain is 7.31 dB on `oshmix` and 8.09 dB o
 ## Results of the I/Q core
 
 The figures below come from the whole `signoff run signoff/oshmix_iq.toml` of the same
-clean-clone `.ci/run` of commit 186f127 (2026-12-25), which extracts the drawn I/Q core from its
+clean-clone `.ci/run` of commit 732a5b2 (2026-12-25), which extracts the drawn I/Q core from its
 layout (capacitance only) and simulates that netlist at every corner. It ended SIGNOFF PASS, with
 the lo_q swap fault caught. The limits of the rows that the specification also sets for `oshmix`
 are the same, and the image rejection, LP power and LP margin rows are the I/Q core's own.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Conversion gain, LP, lower path | at least 4 dB, own row 6 dB | 10.49 dB | 12.67 dB | 7.67 dB | extracted |
-| Conversion gain, HL, lower path | | 14.13 dB | 16.14 dB | 11.38 dB | extracted |
-| Gain imbalance Q over I, larger mode | | 0.021 dB | 0.050 dB | 0.006 dB | extracted |
-| Q minus I phase, LP / HL | | 90.03 / 90.02 deg | 90.04 / 90.01 deg | 90.02 / 90.02 deg | extracted |
-| Image rejection from the I/Q balance, lower mode | at least 40 dB | 57.9 dB | 50.7 dB | 68.1 dB | extracted |
-| Image rejection, worst of 30 samples at -40 and 85 C, both modes | at least 35 dB | | 42.6 dB | | extracted |
+| Conversion gain, LP, lower path | at least 4 dB, own row 6 dB | 10.51 dB | 12.72 dB | 7.67 dB | extracted |
+| Conversion gain, HL, lower path | | 14.14 dB | 16.17 dB | 11.39 dB | extracted |
+| Gain imbalance Q over I, larger mode | | 0.00004 dB | 0.0002 dB | 0.00003 dB | extracted |
+| Q minus I phase, LP / HL | | 90.004 / 90.004 deg | 90.004 / 90.004 deg | 90.004 / 90.004 deg | extracted |
+| Image rejection from the I/Q balance, lower mode | own row, at least 60 dB | 69.46 dB (floor) | 69.46 dB (floor) | 69.46 dB (floor) | extracted |
+| Image rejection, worst of 30 samples at -40 and 85 C, both modes | own row, at least 40 dB | | 49.1 dB | | extracted |
+| LO-RF isolation, worse mode | own row, at least 40 dB | 126.0 dB | 129.1 dB | 122.9 dB | extracted |
+| LO-IF isolation, worse mode and path | own row, at least 40 dB | 98.0 dB | 98.2 dB | 98.3 dB | extracted |
+| RF-IF isolation, worse mode and path | | 66.7 dB | 67.2 dB | 67.9 dB | extracted |
 | Input P1dB, HL, lower path | at least -20 dBm | -12.66 dBm | -14.37 dBm | -11.24 dBm | extracted |
-| IF offset, worst of 30 samples at -40 and 85 C, both paths and modes | at most 30 mV | | 9.68 mV | | extracted |
+| IF offset, worst of 30 samples at -40 and 85 C, both paths and modes | at most 30 mV | | 9.57 mV | | extracted |
 | Supply power, HL (coils included) | at most 26 mW | 24.46 mW | 18.96 mW | 27.94 mW | extracted |
 | Supply power, LP | own row, at most 15 mW | 13.53 mW | 10.45 mW | 15.56 mW | extracted |
 | Pair current over its mirror ratio | at most 1.10 | 0.993 | 0.927 | 1.069 | extracted |
 | Peak drain-source voltage of pair and cascodes up to P1dB | at most 1.95 V | 1.51 V | 1.26 V | 1.74 V | extracted |
 | Lowest sink drain, HL, up to -20 dBm at the pins | at least 0.15 V | 0.338 V | 0.291 V | 0.343 V | extracted |
-| Lowest quad sink drain, mismatch samples | at least 0.15 V | | 0.365 V | | extracted |
+| Lowest quad sink drain, mismatch samples | at least 0.15 V | | 0.373 V | | extracted |
 | Mode settling, worse edge and path | at most 200 ns | | 90 ns | | extracted |
+| Input impedance at 2.4 GHz, LP / HL, from the transient | | 6.17 / 6.59 kohm with 202.4 / 205.2 fF | | | extracted |
+| Input impedance, AC and transient apart | own row, at most 10% | 4.6% | | | extracted |
 | Absolute maximum RF input at the pins, worse mode (`make abs-max`) | | -8.32 dBm | -8.16 dBm | -8.13 dBm | extracted |
 
 Before the LP currents were cut back, the whole I/Q run of 2026-12-24 gave 13.64, 15.69 and
-10.88 dB of LP gain and 20.74 mW in LP at tt.
+10.88 dB of LP gain and 20.74 mW in LP at tt. Before the I/Q balance was read settled (Design
+failures, I/Q balance read before it had settled) the rejection rows read 57.9, 50.7 and
+68.1 dB at tt, slow and fast and 42.6 dB worst of the 60 mismatch runs, the tail of the switch
+gates' bias settling, and their limits were 40 and 35 dB.
 
 The power limit applies at tt only, and the fast-corner HL power is listed for reference. The
 image rejection is \|I - jQ\|^2 over \|I + jQ\|^2 with I and Q the complex IF amplitudes, and it keeps
@@ -340,43 +353,42 @@ LP P1dB of the I/Q core has not been run.
 
 ## CPU time
 
-Each figure is the wall time of one run on the extracted top in the clean-clone `.ci/run` of
-commit 186f127 (2026-12-25), from its deck to its figures as the run folder's file times give
-them, while the runs shared the eight cores. Every ngspice process runs one thread. The model
-bench runs three transistor processes at once (the LP and HL sweeps and the mixed settings), so
-it holds three cores while signoff counts one. Datasheet sweeps ran beside that `.ci/run` for
-its first half, so these times are upper bounds.
+Each figure is the wall time of one run in the clean-clone `.ci/run` of commit 732a5b2
+(2026-12-25), from its deck to its figures as the run folder's file times give them, while the
+runs shared the eight cores and nothing else ran. Every ngspice process runs one thread, so a
+time is close to the CPU time of its run, stretched by the sharing. The model bench runs three
+transistor processes at once (the LP and HL sweeps and the mixed settings), so it holds three
+cores while signoff counts one. On the extracted single core:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conversion | 74 s | 69 s | 74 s |
-| compression | 188 s | 182 s | 192 s |
-| mode | 430 s | 441 s | 449 s |
-| power | 90 s | 116 s | 118 s |
-| headroom | 109 s | 99 s | 70 s |
-| model (three processes) | 318 s | 297 s | 305 s |
-| offset (60 runs, slow only) | | 3,040 s | |
+| conversion | 87 s | 81 s | 80 s |
+| compression | 263 s | 256 s | 278 s |
+| mode | 539 s | 521 s | 563 s |
+| power | 96 s | 107 s | 119 s |
+| headroom | 108 s | 86 s | 101 s |
+| impedance (tt only) | 76 s | | |
+| model (three processes) | 330 s | 316 s | 322 s |
+| offset (60 runs, slow only) | | 3,929 s | |
+
+On the extracted I/Q core:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| iq_conversion (90 ns records) | 231 s | 227 s | 237 s |
+| iq_compression | 358 s | 334 s | 330 s |
+| power | 99 s | 93 s | 103 s |
+| iq_impedance (tt only) | 164 s | | |
+| iq_mode (slow only) | | 455 s | |
+| iq_offset (60 runs of 90 ns, slow only) | | 10,634 s | |
 
 The intercept configuration (`signoff/oshmix_iip2.toml`) runs the schematic with its tank wire
-loads 31 times at tt, 30 samples and the nominal. In `make iip2-histogram` of 2026-12-25 the 31
-runs took 746 CPU-seconds, about 24 s each, and 6.4 minutes two at a time.
+loads 31 times at tt, the 30 samples and the nominal, in 955 s of runs and 131 s of wall time.
+Alone, in `make iip2-histogram`, the same runs took 746 CPU-seconds, about 24 s each.
 
-The single core's configuration took 926 s of benches and 143 s for its two planted faults.
-The I/Q core's configuration took 892 s of benches and 52 s for the lo_q fault, and its benches
-took, on the extracted I/Q core:
-
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| iq_conversion | 49 s | 50 s | 50 s |
-| iq_compression | 154 s | 143 s | 154 s |
-| power | 49 s | 42 s | 42 s |
-| iq_mode (slow only) | | 286 s | |
-| iq_offset (60 runs, slow only) | | 4,329 s | |
-
-`.ci/run` on that clean clone with an empty HOME, with the layout built from source, the 14
-configurations of both cores and all four planted faults, took 39.9 minutes on 8 cores
-(206 CPU-minutes) with the datasheet sweeps beside it, and every configuration ended SIGNOFF
-PASS. A second clean-clone run, of commit 8d616f2 (the same circuits, benches and
-configurations with later documents) and with nothing else running, took 32.5 minutes
-(173 CPU-minutes), ended SIGNOFF PASS for all 14 configurations with all four faults caught,
-and gave the same figures as the first.
+`.ci/run` on that clean clone with an empty HOME, with the layout built from source, the 15
+configurations of both cores and all four planted faults, took 75.7 minutes on 8 cores
+(431 CPU-minutes) with the configurations run one after another. Every configuration ended
+SIGNOFF PASS except `signoff/oshmix_iip2.toml`, which ended SIGNOFF OPEN on its pending
+intercept row. The I/Q mismatch runs alone took 177 CPU-minutes, so `make signoff` now runs the
+I/Q configuration beside the others.
