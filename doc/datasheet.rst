@@ -723,7 +723,7 @@ path. RF-IF has no row. Each cell gives LP / HL.
 
 The figures are from the whole runs (``conversion`` and ``iq_conversion``, extracted). The
 lowest LO-IF of either core, 85.4 dB on ``oshmix`` in HL at fast, is 45.4 dB above the row.
-HL leaks 3 to 9 dB more LO to the IF than LP on both cores, and each I/Q output leaks 6 to
+HL leaks 2 to 9 dB more LO to the IF than LP on both cores, and each I/Q output leaks 6 to
 13 dB less than the single core's output. We have not traced either difference to a device.
 
 The doubly balanced quad cancels its LO at the tank nodes and at the IF, so what is left is the

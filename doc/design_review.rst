@@ -251,4 +251,5 @@ impedance benches. The noise cases are taken up with the noise bench.
        31 intercept runs took 955 s (131 s of wall time), the impedance benches 76 s and
        164 s, and the 90 ns I/Q records 227 to 237 s a corner. ``make iq-isolation`` takes
        about 3.4 CPU-minutes a corner and the extracted intercept runs of ``make iip2-more``
-       about 160 s each, outside CI. That CI run took 75.7 minutes on 8 cores.
+       about 160 s each, outside CI. That CI run took 75.7 minutes on 8 cores, and the run of
+       commit 06ed22e, with the I/Q configuration beside the others, 67.3 minutes.

@@ -377,6 +377,19 @@ I/Q balance still settling at the high-passive ff crossing
 - Run: ``make iq-crossings`` and a scratch 130 ns copy of ``iq_conversion`` at that crossing,
   extracted, and the clean-clone ``.ci/run`` above, 2026-12-25.
 
+CI over its 70-minute aim
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: the clean-clone ``.ci/run`` of commit 732a5b2 took 75.7 minutes on 8 cores
+  (431 CPU-minutes), against an aim of 70.
+- Cause: the 90 ns records of the I/Q mismatch runs. The 60 runs took 177 CPU-minutes, and
+  ``make signoff`` ran the I/Q configuration only after the single core's, whose mode and
+  model benches leave cores idle near their ends.
+- Fix: ``make signoff`` runs the I/Q configuration beside the others. The clean-clone run of
+  commit 06ed22e then took 67.3 minutes (484 CPU-minutes), with the same figures. The CPU time
+  grew, because sixteen runs shared the eight cores for most of the run.
+- Run: both clean-clone ``.ci/run`` calls, 2026-12-25.
+
 Low-power mode failures
 -----------------------
 

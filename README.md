@@ -110,7 +110,8 @@ The figures below come from the whole `signoff run signoff/oshmix_iq.toml` of th
 clean-clone `.ci/run` of commit 732a5b2 (2026-12-25), which extracts the drawn I/Q core from its
 layout (capacitance only) and simulates that netlist at every corner. It ended SIGNOFF PASS, with
 the lo_q swap fault caught. The limits of the rows that the specification also sets for `oshmix`
-are the same, and the image rejection, LP power and LP margin rows are the I/Q core's own.
+are the same, and the image rejection, isolation, impedance, LP power and LP margin rows are the
+I/Q core's own.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -391,4 +392,7 @@ configurations of both cores and all four planted faults, took 75.7 minutes on 8
 (431 CPU-minutes) with the configurations run one after another. Every configuration ended
 SIGNOFF PASS except `signoff/oshmix_iip2.toml`, which ended SIGNOFF OPEN on its pending
 intercept row. The I/Q mismatch runs alone took 177 CPU-minutes, so `make signoff` now runs the
-I/Q configuration beside the others.
+I/Q configuration beside the others. The clean-clone `.ci/run` of commit 06ed22e, the same
+circuits, benches and configurations with the two streams, took 67.3 minutes on 8 cores
+(484 CPU-minutes, more than before because sixteen runs shared the eight cores), gave the same
+figures and ended the same way.
