@@ -18,7 +18,9 @@ save v(rf_p) v(rf_n) v(tank_p) v(tank_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
 + v(xdut.xquad_i.gate_p) v(xdut.xquad_i.gate_n) v(xdut.xquad_q.gate_p) v(xdut.xquad_q.gate_n)
 + v(xdut.ifc_i_p) v(xdut.ifc_i_n) v(xdut.ifc_q_p) v(xdut.ifc_q_n)
 
-* The I/Q balance settles for about 40 ns, so the record is taken from 45 ns.
+* At tt the two paths' gains differ by under 0.004 dB from 40 ns on, so the record is taken from
+* 45 ns.
+* The balance itself settles later and is not read here.
 tran 1p 60n 45n 5p
 let vrf = v(rf_p) - v(rf_n)
 let vtank = v(tank_p) - v(tank_n)

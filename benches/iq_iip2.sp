@@ -22,10 +22,10 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 
-* The I/Q core's balance settles for about 40 ns, so the single tone is read from 50 ns. The
-* 10 MHz product settles later. In a 400 ns run of sample 1 its phasor moved by 25% from the
-* window at 60 ns to the one at 70 ns and by under 1% after 110 ns, so the two-tone windows
-* start at 110 and 120 ns.
+* At tt the two paths' gains differ by under 0.004 dB from 40 ns on, so the single tone is read
+* from 50 ns. The 10 MHz product settles later. In a 400 ns run of sample 1 its phasor moved
+* by 25% from the window at 60 ns to the one at 70 ns and by under 1% after 110 ns, so the
+* two-tone windows start at 110 and 120 ns.
 
 * SINGLE TONE
 tran 1p 60n 45n 5p

@@ -427,4 +427,7 @@ with like. Halving them took the gate swing from 0.872 to 0.856 V and the gain f
 9.458 dB in LP and from 13.686 to 13.666 dB in HL. The schematic reads 1.06 dB (LP) and 0.45 dB
 (HL) under the extraction, mostly in the tank stage, which lacks the extracted wiring
 capacitance. Neither scratch copy is kept. The extracted runs took 28 to 68 s each, two at a
-time, and the schematic runs 7 to 15 s. Slow and fast were not run.
+time, and the schematic runs 7 to 15 s. Slow and fast were not run. Each stage figure is read
+from that one window, with no second window to show it settled. On the I/Q core at tt the
+two paths' gains differ by under 0.004 dB from 40 ns on (Design failures, I/Q balance read
+before it had settled), but no second window shows each stage's own figure settled.
