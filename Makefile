@@ -15,7 +15,7 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard $(patsubst %,layout/%.tcl,$(LEAF_
 .PHONY: setup netlists sim test pytest signoff gmid layout tuning crossings offset300 \
 	twotone twotone-lp datasheet gain-power lo-power supply block-currents mode-windows model-twotone \
 	iq-image iq-isolation iq-crossings iq-mismatch pictures impedance-rc abs-max device-nets \
-	iip2-histogram iip2-more iip2-iq wire-load-gain
+	iip2-histogram iip2-more iip2-iq wire-load-gain noise-more noise-iq noise-wire-loads
 
 setup: build/.setup
 
@@ -280,3 +280,32 @@ wire-load-gain: setup layout
 	signoff sim signoff/oshmix_iip2.toml iip2 --corner tt --samples 0 --out $(IIP2_OUT)/nominal
 	signoff sim signoff/oshmix.toml conversion --corner tt --out $(IIP2_OUT)/conversion
 	$(PYTHON) tools/wire_load_gain.py
+
+# NOISE FIGURE
+# Outside CI, with 6 us records for about 0.2 dB. make noise-more runs both modes at the three
+# corners, then the low-power mode's generator groups at tt, one group a run, whose noise factors
+# must add up to the all-generator run's within two standard errors. make noise-iq runs the I
+# path of the I/Q core at tt with both quads' generators. make noise-wire-loads sets the noise
+# figure's tone gains of the schematic with its tank wire loads beside the extracted core's and
+# fails past 0.3 dB.
+NOISE_OUT := build/signoff/noise
+NOISE_GROUPS := source coils pair_cascodes quad_sinks switches if_loads followers
+NOISE_GAINS := $(foreach mode,lp hl,--figure gain_rf_$(mode)_db --figure gain_image_$(mode)_db)
+
+noise-more: setup
+	signoff sim sweeps/noise_more.toml noise_long --corner tt,slow,fast -j 3 --out $(NOISE_OUT)/corners
+	$(PYTHON) tools/figure_table.py --text $(NOISE_OUT)/corners/spec tt slow fast
+	signoff sim sweeps/noise_more.toml $(addprefix noise_group_,$(NOISE_GROUPS)) --corner tt -j 4 \
+		--out $(NOISE_OUT)/groups
+	$(PYTHON) tools/noise_contributors.py --runs $(NOISE_OUT)/groups/spec \
+		--total $(NOISE_OUT)/corners/spec/noise_long/tt
+
+noise-iq: setup
+	signoff sim sweeps/noise_iq.toml noise_iq --corner tt --out $(NOISE_OUT)/iq
+	cat $(NOISE_OUT)/iq/spec/noise_iq/tt/command.log
+
+noise-wire-loads: setup layout
+	signoff sim sweeps/noise_more.toml noise_gain --corner tt --out $(NOISE_OUT)/gain_schematic
+	signoff sim sweeps/noise.toml noise_gain --corner tt --out $(NOISE_OUT)/gain_extracted
+	$(PYTHON) tools/wire_load_gain.py --schematic $(NOISE_OUT)/gain_schematic/spec/noise_gain/tt/post.log \
+		--extracted $(NOISE_OUT)/gain_extracted/spec/noise_gain/tt/post.log $(NOISE_GAINS)

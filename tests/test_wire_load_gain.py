@@ -31,7 +31,7 @@ def failed(code, capsys, *words):
 def test_difference_is_schematic_minus_extracted(tmp_path, capsys):
     assert wire_load_gain.main(write(tmp_path, 13.39, 13.47)) == 0
     output = capsys.readouterr().out
-    assert "schematic minus extracted: -0.080 dB" in output
+    assert "-0.080 dB" in output and "+0.080 dB" not in output
     assert "13.390 dB" in output and "13.470 dB" in output
 
 
@@ -70,3 +70,17 @@ def test_garbled_post_log_fails(tmp_path, capsys):
 def test_figure_not_a_number_fails(tmp_path, capsys, value):
     arguments = write(tmp_path, schematic_post=f"gain_db = {value}\n")
     failed(wire_load_gain.main(arguments), capsys, "not a number")
+
+
+@pytest.mark.parametrize("rf, image, failing", [(9.10, 8.50, "gain_image_lp_db"), (9.40, 8.20, "gain_rf_lp_db")])
+def test_every_named_figure_is_compared(tmp_path, capsys, rf, image, failing):
+    nominal, extracted = tmp_path / "schematic.log", tmp_path / "extracted.log"
+    nominal.write_text(f"gain_rf_lp_db = {rf}\ngain_image_lp_db = {image}\n")
+    extracted.write_text("gain_rf_lp_db = 9.0\ngain_image_lp_db = 8.1\n")
+    arguments = ["--schematic", str(nominal), "--extracted", str(extracted),
+                 "--figure", "gain_rf_lp_db", "--figure", "gain_image_lp_db"]
+    code = wire_load_gain.main(arguments)
+    captured = capsys.readouterr()
+    assert code == 1
+    assert f"{failing}: the gains differ" in captured.err
+    assert captured.err.count("the gains differ") == 1

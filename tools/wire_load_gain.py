@@ -29,29 +29,36 @@ def gain(path, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="HL gain of the schematic with its tank wire loads beside the extracted core's, tt")
+        description="gains of the schematic with its tank wire loads beside the extracted core's, tt")
     parser.add_argument("--schematic", type=Path, default=SCHEMATIC,
-                        help="post.log of the nominal intercept run (gain_db)")
+                        help="post.log of the schematic run (default: the nominal intercept run)")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED,
-                        help="post.log of the extracted conversion run (gain_hl_db)")
+                        help="post.log of the extracted run (default: the conversion run)")
+    parser.add_argument("--figure", action="append", metavar="SCHEMATIC[=EXTRACTED]",
+                        help="figure names to compare, repeatable (default: gain_db=gain_hl_db)")
     parser.add_argument("--limit-db", type=float, default=LIMIT_DB, help="largest difference (default: %(default)s)")
     options = parser.parse_args(argv)
+    pairs = [tuple(pair.split("=", 1)) if "=" in pair else (pair, pair)
+             for pair in options.figure or ["gain_db=gain_hl_db"]]
     try:
-        schematic = gain(options.schematic, "gain_db")
-        extracted = gain(options.extracted, "gain_hl_db")
+        rows = [(schematic, gain(options.schematic, schematic), gain(options.extracted, extracted))
+                for schematic, extracted in pairs]
     except RecordError as error:
         print(f"wire_load_gain: error: {error}", file=sys.stderr)
         return 1
 
-    difference = schematic - extracted
-    print(f"schematic with tank wire loads, nominal: {schematic:.3f} dB ({options.schematic})")
-    print(f"extracted core:                          {extracted:.3f} dB ({options.extracted})")
-    print(f"schematic minus extracted: {difference:+.3f} dB (limit {options.limit_db:g} dB)")
-    if abs(difference) > options.limit_db:
-        print(f"wire_load_gain: error: the gains differ by {abs(difference):.3f} dB, "
-              f"more than {options.limit_db:g} dB", file=sys.stderr)
-        return 1
-    return 0
+    print(f"schematic with tank wire loads: {options.schematic}")
+    print(f"extracted core:                 {options.extracted}")
+    print(f"{'figure':<22}{'schematic':>11}{'extracted':>11}{'difference':>12}")
+    status = 0
+    for name, schematic, extracted in rows:
+        difference = schematic - extracted
+        print(f"{name:<22}{schematic:>9.3f} dB{extracted:>9.3f} dB{difference:>+9.3f} dB")
+        if abs(difference) > options.limit_db:
+            print(f"wire_load_gain: error: {name}: the gains differ by {abs(difference):.3f} dB, "
+                  f"more than {options.limit_db:g} dB", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":
