@@ -10,15 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import generators, noise
-from measure.bench import IF_HZ, LO_HZ, NS, RF_HZ
+from measure import generators, noise, noise_gain
+from measure.bench import IF_HZ, LO_HZ, NS
 from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 MODULE = "measure.noise_bench"
 MODES = {"lp": 0, "hl": 1}
 PERIOD = 1.0 / LO_HZ
-IMAGE_HZ = 2 * LO_HZ - RF_HZ
 WARMUP_PERIODS = 92  # 40 ns, where the conversion bench's IF has settled
 BALANCED_MODE = "hl"
 BALANCED_IF_HZ = (20e6, 300e6)
@@ -141,7 +140,9 @@ class Mode:
         lines = generators.netlist(found, sizing, self.groups).splitlines()
 
         # NOISE TRANSIENT
-        start = WARMUP_PERIODS * PERIOD
+        # The record's grid sits half a step after the generators' steps, so that no sample
+        # falls on a step, where ngspice may hold either side's draw.
+        start = WARMUP_PERIODS * PERIOD + generators.STEP / 2
         stop = start + round(self.options.record_ns * NS / PERIOD) * PERIOD
         setup(self.folder, self.mode, self.lo_on, lines,
               {"ts": repr(generators.STEP), "record_start": repr(start), "record_stop": repr(stop)})
@@ -159,9 +160,8 @@ def in_parallel(jobs):
 def gains(folder, options, environment):
     """EMF-to-IF power gains at 2.4 and 2.2 GHz of both modes, from one noiseless deck."""
     simulate(folder, "gain", [environment["HEADER"], environment["NETLIST"]], options.core)
-    window = (30.0, 40.0)
-    return {mode: (noise.tone_gain(folder / f"noise_gain_{mode}_rf.txt", RF_HZ, window_ns=window),
-                   noise.tone_gain(folder / f"noise_gain_{mode}_image.txt", IMAGE_HZ, window_ns=window))
+    values = noise_gain.figures(folder)
+    return {mode: (10 ** (values[f"gain_rf_{mode}_db"] / 10), 10 ** (values[f"gain_image_{mode}_db"] / 10))
             for mode in MODES}
 
 

@@ -1,36 +1,23 @@
-import math
 import sys
 
-from measure import bench
-from measure.bench import IF_HZ, NS
-from measure.waveform import MeasureError
+from measure import bench, noise
+from measure.bench import RF_HZ
 
 MODES = ("lp", "hl")
-TONES = {"rf": 2.4e9, "image": 2.2e9}
+TONES = {"rf": RF_HZ, "image": noise.IMAGE_HZ}
 
 
 def options(parser):
     bench.window_option(parser, (30.0, 40.0))
 
 
-def emf_gain_db(wave, tone_hz, start, stop):
-    """IF amplitude at 100 MHz over the source EMF's amplitude at the tone, in dB."""
-    emf = abs(wave.project("vemf", tone_hz, start, stop))
-    output = abs(wave.project("vif", IF_HZ, start, stop))
-    if emf == 0.0:
-        raise MeasureError(f"{wave.path.name}: no {tone_hz / 1e9:g} GHz tone in the source EMF")
-    if output == 0.0:
-        raise MeasureError(f"{wave.path.name}: no IF tone")
-    return 20.0 * math.log10(output / emf)
-
-
 def figures(folder, window_ns=(30.0, 40.0)):
-    start, stop = window_ns[0] * NS, window_ns[1] * NS
+    """EMF-to-IF power gains of the noise figure's denominator, in dB."""
     values = {}
     for mode in MODES:
         for band, tone_hz in TONES.items():
-            wave = bench.load(folder, f"noise_gain_{mode}_{band}.txt", ["vemf", "vif"])
-            values[f"gain_{band}_{mode}_db"] = emf_gain_db(wave, tone_hz, start, stop)
+            gain = noise.tone_gain(folder / f"noise_gain_{mode}_{band}.txt", tone_hz, window_ns=window_ns)
+            values[f"gain_{band}_{mode}_db"] = noise.db(gain)
     return values
 
 
