@@ -100,20 +100,28 @@ test: pytest layout signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# The I/Q core's configuration, whose 60 mismatch runs take two fifths of the CPU time, runs beside
-# the others, so that its runs fill the cores the single core's long benches leave idle. Its
-# output is printed once both streams have ended, and either stream's failure fails the target.
-SIGNOFF_BESIDE := signoff/oshmix_iq.toml
+# The I/Q core's configuration, whose 60 mismatch runs take two fifths of the CPU time, and the
+# noise configuration, whose transients run for minutes each, run beside the others, so that
+# their runs fill the cores the single core's long benches leave idle. Their output is printed
+# once every stream has ended, and any stream's failure fails the target.
+SIGNOFF_BESIDE := signoff/oshmix_iq.toml signoff/oshmix_noise.toml
 
 signoff: setup
 	@mkdir -p build
-	@configs() { for config in "$$@"; do signoff run $$config || return 1; done; }; \
-	configs $(SIGNOFF_BESIDE) >build/signoff_beside.log 2>&1 & beside=$$!; \
-	configs $(filter-out $(SIGNOFF_BESIDE),$(CONFIGS)); status=$$?; \
-	wait $$beside; beside_status=$$?; \
-	echo "== $(SIGNOFF_BESIDE), run beside the others (build/signoff_beside.log)"; \
-	cat build/signoff_beside.log; \
-	test $$status = 0 && test $$beside_status = 0
+	@pids=""; for config in $(SIGNOFF_BESIDE); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config >build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for config in $(filter-out $(SIGNOFF_BESIDE),$(CONFIGS)); do \
+		signoff run $$config || { status=1; break; }; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_BESIDE); do \
+		name=$$(basename $$config .toml); \
+		echo "== $$config, run beside the others (build/signoff_$$name.log)"; \
+		cat build/signoff_$$name.log; \
+	done; \
+	test $$status = 0
 
 # DESIGN SWEEPS
 # Outside CI. Each prints its figures and leaves spec/table.md in its run folder.

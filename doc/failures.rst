@@ -542,3 +542,37 @@ I/Q intercept read before its product settled
   70 to 300 ns.
 - Fix: the I/Q two-tone record runs to 220 ns, and the windows start at 110 and 120 ns.
 - Run: ``make iip2-iq``, and sample 1 of it rerun to 400 ns, 2026-12-25.
+
+Noise figure failures
+---------------------
+
+Generator corners beside the random steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: the first noise transient of the core stopped at 20.4 ps with "timestep too small",
+  and so did runs with only the two source generators.
+- Cause: each generator's amplitude was a periodic PWL with a corner at every phase, on the same
+  grid as the ``trrandom`` steps. ngspice 45 sets each random breakpoint a minimum break short of
+  a whole step after the last one, so corner and step landed a hair apart. Moving the draws or
+  the corners half a phase apart runs, but doubles the time points.
+- Fix: each generator's B-source reads its amplitude from a table of the LO phase, taken from a
+  node ``lo_phase`` that a B-source computes from the time. Only the random draws set
+  breakpoints, and 1 us of record costs about 5 CPU-minutes a mode.
+- Run: scratch decks of the core with 24 generators at tt, and the generator decks of
+  ``tests/test_generators.py``, 2026-12-25.
+
+Noise figure far over the plan's estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: the first all-generator run gave F_DSB = 4.89 dB in LP at tt, where the plan's hand
+  estimate is about 2.5 dB.
+- Cause: the estimate took gm = 45 mS and gamma near 1.2 for the pair, and left out the
+  followers. The LP pair now runs at 2.0 mA a side, with gm = 34.3 mS, and the kit's noise model
+  gives S / (4kT gm) = 1.89 at that bias. One run a generator group (1 us each, LP, tt) shows the
+  pair and cascodes adding 1.42 to the noise factor, the sinks 0.34, the followers 0.23 and the
+  IF loads 0.20, and the groups add to 3.31 against 3.08 for the all-generator run, 0.6 standard
+  errors apart. The estimate's arithmetic with the measured gm and gamma gives about 4.5 dB.
+- Fix: none to the circuit. The figure stands under the 8 dB row, and the datasheet gives the
+  corrected estimate beside it.
+- Run: ``signoff sim`` of the noise bench and of one bench a generator group, 1 us records, LP,
+  tt, 2026-12-25.

@@ -29,14 +29,15 @@ LINE_WIDTH = 100
 GROUPS = ("source", "coils", "pair_cascodes", "quad_sinks", "switches", "if_loads", "followers")
 
 # ngspice 45 places each trrandom breakpoint one minimum break (1e-10 of the largest step) short of
-# a whole step after the last one. A PWL corner on the same phase then lands a hair from it, and the
-# step between them is too short to converge (timestep too small at the third phase in the fixture).
-# The random draws therefore change half a phase after the amplitude corners.
-RANDOM_DELAY = STEP / 2
+# a whole step after the last one. A PWL corner of the amplitude on the same phase would land a hair
+# from it and stall the time step, and corners half a phase off double the time points. So each
+# generator reads its amplitude from a table of the LO phase in its own B-source, which sets no
+# breakpoint, and only the random draws step.
+PHASE_NODE = "lo_phase"
 
 CORES = {
-    "oshmix": ("cells/oshmix.sp", "benches/fixture.sp"),
-    "oshmix_iq": ("cells/oshmix_iq.sp", "benches/fixture_iq.sp"),
+    "oshmix": ("cells/oshmix.sp", "benches/noise_fixture.sp"),
+    "oshmix_iq": ("cells/oshmix_iq.sp", "benches/noise_fixture_iq.sp"),
 }
 
 # cell, instance name and group of every signal-path device
@@ -486,18 +487,26 @@ def frequency_spread(sizing, floor=1e-3):
 # NETLIST
 
 def amplitudes(psd, count):
-    """PWL values of a generator. The unit Gaussian held for TS has a one-sided PSD of 2 TS at low frequency."""
+    """Table values of a generator. The unit Gaussian held for TS has a one-sided PSD of 2 TS at low frequency."""
     return np.sqrt(count * np.asarray(psd) / (2.0 * STEP))
 
 
 def generator_lines(generator, values):
     name = generator.name
-    points = [f"{phase * STEP:.17g} {value:.6e}" for phase, value in enumerate(values)]
-    points.append(f"{PHASES * STEP:.17g} {values[0]:.6e}")
-    pwl = wrapped(f"Vamp_{name} amp_{name} 0 pwl(", points).rstrip("\n") + " ) r=0"
-    return [pwl,
-            f"Vrnd_{name} rnd_{name} 0 dc 0 trrandom(2 {STEP:.17g} {RANDOM_DELAY:.17g} 1 0)",
-            f"Bgen_{name} {generator.plus} {generator.minus} i=v(amp_{name})*v(rnd_{name})"]
+    random = f"Vrnd_{name} rnd_{name} 0 dc 0 trrandom(2 {STEP:.17g} 0 1 0)"
+    current = f"Bgen_{name} {generator.plus} {generator.minus} i=v(rnd_{name})*"
+    if np.ptp(values) == 0.0:
+        return [random, f"{current}{values[0]:.6e}"]
+    points = [f"{phase * STEP:.17g}, {value:.6e}," for phase, value in enumerate(values)]
+    points.append(f"{PHASES * STEP:.17g}, {values[0]:.6e})")
+    return [random, wrapped(f"{current}pwl(v({PHASE_NODE}),", points).rstrip("\n")]
+
+
+def phase_lines():
+    period = PHASES * STEP
+    return ["* LO PHASE",
+            f"Bphase {PHASE_NODE} 0 v=time-{period:.17g}*floor(time/{period:.17g})",
+            f"Rphase {PHASE_NODE} 0 1meg"]
 
 
 def netlist(generators, sizing, groups=None):
@@ -507,7 +516,7 @@ def netlist(generators, sizing, groups=None):
         raise GeneratorError(f"unknown group {', '.join(unknown)} (groups: {', '.join(GROUPS)})")
     change, _ = frequency_spread(sizing)
     lines = [f"* Noise generators sized from {sizing.origin or 'the kit noise model'}, white within "
-             f"{change:.2%} from 100 MHz to 2.3 GHz"]
+             f"{change:.2%} from 100 MHz to 2.3 GHz", "", *phase_lines()]
     for group in groups:
         members = [generator for generator in generators if generator.group == group]
         if not members:

@@ -27,6 +27,7 @@ PRINT_TOLERANCE = 1e-8
 
 # The standard error comes from the spread of the band's bins, so a band needs this many.
 FEWEST_BINS = 10
+TONE_SHARE = 0.9  # least share of the EMF's power in the tone a gain is read from
 
 Band = namedtuple("Band", "psd error bins")
 
@@ -181,7 +182,10 @@ def tone_gain(path, emf_hz, if_hz=IF_HZ, emf="vemf", output="vif", window_ns=Non
         response = abs(columns.project("if", if_hz, start, stop))
     except MeasureError as error:
         raise NoiseError(f"{wave.path.name}: {error}") from error
-    if source == 0.0:
+    # The EMF is one tone, so its projection must carry nearly all of its power. A tone at
+    # another frequency projects to almost nothing, and would read as a huge gain.
+    inside = (wave.time >= start) & (wave.time <= stop)
+    if source == 0.0 or source**2 / 2 < TONE_SHARE * np.mean(wave[emf][inside] ** 2):
         raise NoiseError(f"{wave.path.name}: no {emf_hz / 1e9:g} GHz tone on {emf}")
     if response == 0.0:
         raise NoiseError(f"{wave.path.name}: no {if_hz / 1e6:g} MHz tone on {' - '.join(names)}")

@@ -216,10 +216,12 @@ def band_ratio(frequency, transient, reference_hz, reference, band):
 def noise_output(path):
     """Frequency, output PSD and the bias block's share of it, from a .noise plot with one
     vector a device and one a noise source of it."""
-    names, values = generators.read_raw(path)
-    for needed in ("frequency", "onoise_spectrum"):
-        if needed not in names:
-            raise NoiseBenchError(f"{path.name}: no {needed}")
+    plots = [(names, values) for names, values in generators.read_raw(path) if "onoise_spectrum" in names]
+    if len(plots) != 1:
+        raise NoiseBenchError(f"{path.name}: {len(plots)} noise spectra, one is needed")
+    names, values = plots[0]
+    if "frequency" not in names:
+        raise NoiseBenchError(f"{path.name}: no frequency")
     total = values[:, names.index("onoise_spectrum")] ** 2
 
     # A device's own vector is the one whose name begins the names of its sources.
@@ -232,33 +234,33 @@ def noise_output(path):
     return values[:, names.index("frequency")], total, share
 
 
+def balanced_values(folder):
+    """The transient against .noise at the balanced state, from the records in one folder."""
+    if_hz, if_psd, if_share = noise_output(folder / "noise_balanced_if.raw")
+    tank_hz, tank_psd, tank_share = noise_output(folder / "noise_balanced_tank.raw")
+    values = {}
+    for column, reference_hz, reference, band, name in (
+            ("vif", if_hz, if_psd, BALANCED_IF_HZ, "if"), ("vtank", tank_hz, tank_psd, BALANCED_TANK_HZ, "tank")):
+        frequency, psd = noise.spectrum(folder / "noise_run.txt", column)
+        difference, error = band_ratio(frequency, psd, reference_hz, reference, band)
+        values[f"{name}_error_db"] = abs(difference)
+        values[f"{name}_difference_db"] = difference
+        values[f"{name}_difference_error_db"] = error
+    values["bias_share_if_pct"] = 100 * float(np.interp(IF_HZ, if_hz, if_share))
+    values["bias_share_tank_pct"] = 100 * float(np.mean(tank_share[(tank_hz >= BALANCED_TANK_HZ[0])
+                                                                  & (tank_hz <= BALANCED_TANK_HZ[1])]))
+    values["bias_share_pct"] = max(values["bias_share_if_pct"], values["bias_share_tank_pct"])
+    return values
+
+
 def balanced_figures(options, environment):
-    folder = Path(environment["DIR"])
     mode = Mode(options, environment, BALANCED_MODE, 0, None, None)
     mode.run()
     if mode.error is not None:
         raise mode.error
-
-    # .NOISE OF THE WHOLE CORE
     setup(mode.folder, BALANCED_MODE, 0)
     simulate(mode.folder, "balanced", [environment["HEADER"], environment["NETLIST"]], options.core)
-    if_hz, if_psd, if_share = noise_output(mode.folder / "noise_balanced_if.raw")
-    tank_hz, tank_psd, tank_share = noise_output(mode.folder / "noise_balanced_tank.raw")
-
-    # TRANSIENT
-    values = {}
-    for column, reference_hz, reference, band, name in (
-            ("vif", if_hz, if_psd, BALANCED_IF_HZ, "if"), ("vtank", tank_hz, tank_psd, BALANCED_TANK_HZ, "tank")):
-        step, samples = noise.noise_record(mode.folder / "noise_run.txt", column)
-        frequency, psd = noise.periodogram(noise.remove_periodic(samples), step)
-        error_db, error_se = band_ratio(frequency, psd, reference_hz, reference, band)
-        values[f"{name}_error_db"] = abs(error_db)
-        values[f"{name}_difference_db"] = error_db
-        values[f"{name}_difference_error_db"] = error_se
-    at_if = float(np.interp(IF_HZ, if_hz, if_share))
-    values["bias_share_if_pct"] = 100 * at_if
-    values["bias_share_tank_pct"] = 100 * float(np.mean(tank_share))
-    values["bias_share_pct"] = max(values["bias_share_if_pct"], values["bias_share_tank_pct"])
+    values = balanced_values(mode.folder)
     values["record_ns"] = options.record_ns
     values["noise_cpu_s"] = mode.cpu["run"]
     return values

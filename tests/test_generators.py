@@ -2,7 +2,6 @@ import math
 import os
 import re
 import subprocess
-import warnings
 from pathlib import Path
 
 import numpy as np
@@ -21,12 +20,6 @@ PERIOD = 1.0 / LO_HZ
 STEP = PERIOD / 64
 KELVIN = 300.15  # the test header's 27 C
 
-# The sizing run and the direct noise deck load the kit, about 5 s each, and the other ngspice
-# tests run small decks. The mark lets a quick run leave them out with -m "not ngspice". It is
-# not registered in a pytest configuration, so its warning is silenced here.
-with warnings.catch_warnings():
-    warnings.simplefilter("ignore", pytest.PytestUnknownMarkWarning)
-    ngspice = pytest.mark.ngspice
 
 
 def case_generators():
@@ -81,7 +74,8 @@ def test_iq_core_holds_both_paths():
     for path in ("i", "q"):
         assert found[f"xquad_{path}_xmsw_pp_1"].count == 1
         assert found[f"xload_{path}_xrload_n"].count == 4
-        assert found[f"xbuffer_{path}_xmsink_p"].plus == f"if_{path}_p"
+        # the I/Q noise fixture names the I path's outputs if_p and if_n
+        assert found[f"xbuffer_{path}_xmsink_p"].plus == {"i": "if_p", "q": "if_q_p"}[path]
     assert found["xgm_xmpair_n"].count == 6
     assert len(found) == 38
 
@@ -197,9 +191,14 @@ def test_constant_bias_is_sized_at_one_point():
 # NETLIST
 
 def pwl_points(text, name):
-    line = re.search(rf"^Vamp_{name} .*?\) r=0$", text, re.M | re.S).group(0).replace("\n+", " ")
-    numbers = [float(word) for word in line.split("pwl(")[1].split(")")[0].split()]
+    line = re.search(rf"^Bgen_{name} .*?\)$", text, re.M | re.S).group(0).replace("\n+", " ")
+    numbers = [float(word) for word in line.split("pwl(v(lo_phase),")[1].rstrip(")").split(",")]
     return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def constant(text, name):
+    line = re.search(rf"^Bgen_{name} .*$", text, re.M).group(0)
+    return float(line.split("*")[-1])
 
 
 def test_amplitude_is_root_of_count_psd_over_two_steps():
@@ -220,11 +219,11 @@ def test_netlist_lines():
     assert np.allclose(times, STEP * np.arange(65), rtol=1e-12, atol=0)
     assert np.allclose(values[:64] ** 2 * 2 * STEP, 6 * psd, rtol=2e-6)
     assert values[64] == values[0]
-    assert f"Vrnd_xgm_xmpair_p rnd_xgm_xmpair_p 0 dc 0 trrandom(2 {STEP:.17g} {STEP / 2:.17g} 1 0)" in text
-    assert "Bgen_xgm_xmpair_p drain 0 i=v(amp_xgm_xmpair_p)*v(rnd_xgm_xmpair_p)" in text
-    assert "Bgen_xgm_xrg_p xdut.vb gate i=v(amp_xgm_xrg_p)*v(rnd_xgm_xrg_p)" in text
-    _, single = pwl_points(text, "xgm_xrg_p")
-    assert np.allclose(single ** 2 * 2 * STEP, 3.3e-24, rtol=2e-6)
+    assert f"Vrnd_xgm_xmpair_p rnd_xgm_xmpair_p 0 dc 0 trrandom(2 {STEP:.17g} 0 1 0)" in text
+    assert "Bgen_xgm_xmpair_p drain 0 i=v(rnd_xgm_xmpair_p)*pwl(v(lo_phase)," in text
+    assert "Bgen_xgm_xrg_p xdut.vb gate i=v(rnd_xgm_xrg_p)*" in text
+    assert constant(text, "xgm_xrg_p") ** 2 * 2 * STEP == pytest.approx(3.3e-24, rel=2e-6)
+    assert f"Bphase lo_phase 0 v=time-{64 * STEP:.17g}*floor(time/{64 * STEP:.17g})" in text
 
 
 def test_netlist_groups():
@@ -250,31 +249,27 @@ def test_frequency_spread_picks_the_larger(first, second):
     assert name == ("b" if second > first else "a")
 
 
-@ngspice
-def test_pwl_repeats_and_random_is_held(tmp_path):
+def test_amplitude_follows_the_phase_and_random_is_held(tmp_path):
     source = Generator("x", "source", "fixture", "r", ("a", "0"), (), ("Rx",), 50.0, 290.0)
     psd = 1e-22 * (1 + 0.5 * np.sin(2 * np.pi * np.arange(64) / 64))
     text = generators.netlist([source], Sizing({"x": psd}, {"x": psd}, {}, ""))
-    (tmp_path / "pwl.sp").write_text(
-        "Generator repeat check\n" + text + "R1 a 0 1\n.control\nset num_threads=1\nset rndseed=5\n"
-        f"tran {STEP:.17g} {200 * STEP:.17g} 0 {STEP / 4:.17g}\nset wr_singlescale\nwrdata pwl.txt v(amp_x) v(rnd_x) v(a)\n"
+    (tmp_path / "phase.sp").write_text(
+        "Generator phase check\n" + text + "R1 a 0 1\n.option seed=5\n.control\nset num_threads=1\n"
+        f"tran {STEP:.17g} {200 * STEP:.17g} 0 {STEP / 4:.17g}\nset wr_singlescale\nwrdata phase.txt v(rnd_x) v(a)\n"
         ".endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "pwl.sp"], cwd=tmp_path, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "phase.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0 and "error" not in result.stdout.lower(), result.stdout[-2000:]
-    time, amplitude, rnd, node = np.loadtxt(tmp_path / "pwl.txt").T
+    time, rnd, node = np.loadtxt(tmp_path / "phase.txt").T
 
-    expected = generators.amplitudes(psd, 1)
-    for period in (0, 1, 2):
-        phases = period * PERIOD + STEP * np.arange(64)
-        assert np.allclose(np.interp(phases, time, amplitude), expected, rtol=1e-5)
-
-    # The draws change half a phase off the amplitude corners and hold for a phase.
-    middles = STEP * np.arange(1, 199)
-    draws = np.interp(middles - 0.4 * STEP, time, rnd)
-    assert np.allclose(np.interp(middles + 0.4 * STEP, time, rnd), draws)
+    # Each draw holds for a phase, and the amplitude between the draws' steps follows the table
+    # of the LO phase in every period.
+    middles = STEP * (np.arange(1, 199) + 0.5)
+    draws = np.interp(middles - 0.3 * STEP, time, rnd)
+    assert np.allclose(np.interp(middles + 0.3 * STEP, time, rnd), draws)
     assert 0.85 < np.std(draws) < 1.15
-    current = np.interp(middles, time, amplitude) * np.interp(middles, time, rnd)
-    assert np.allclose(np.interp(middles, time, node), -current, rtol=1e-4, atol=1e-11)
+    table = np.append(generators.amplitudes(psd, 1), generators.amplitudes(psd, 1)[0])
+    expected = np.interp((middles / STEP) % 64, np.arange(65), table)
+    assert np.allclose(-np.interp(middles, time, node) / draws, expected, rtol=1e-4)
 
 
 # SIZING
@@ -322,7 +317,6 @@ def direct_noise(folder, model, parameters):
     return totals
 
 
-@ngspice
 def test_kit_resistor_is_four_kt_over_its_own_resistance(sized):
     items, sizing, _ = sized
     ohm = 0.35 / sizing.current["xgm_xrg_p"][0]
@@ -330,14 +324,12 @@ def test_kit_resistor_is_four_kt_over_its_own_resistance(sized):
     assert np.allclose(sizing.psd["xgm_xrg_p"], 4 * generators.BOLTZMANN * KELVIN / ohm, rtol=0.01)
 
 
-@ngspice
 def test_fixture_resistors(sized):
     _, sizing, _ = sized
     assert np.allclose(sizing.psd["rcoil_p"], 4 * generators.BOLTZMANN * KELVIN / 15, rtol=0.01)
     assert np.allclose(sizing.psd["rrf_n"], 4 * generators.BOLTZMANN * 290 / 50, rtol=1e-12)
 
 
-@ngspice
 def test_mosfet_matches_direct_noise_and_six_fingers(sized):
     items, sizing, folder = sized
     pair = by_name(items)["xgm_xmpair_p"]
@@ -358,7 +350,6 @@ def test_missing_header_fails(tmp_path):
         generators.size(case_generators(), Biases(0.0, {}), tmp_path / "absent.sp", tmp_path)
 
 
-@ngspice
 def test_ngspice_failure_is_an_error(tmp_path):
     with pytest.raises(GeneratorError, match="ngspice failed"):
         generators.run_ngspice(tmp_path, "broken.sp", "Broken deck\nX1 a b nokit_model\n.control\nop\n.endc\n.end\n")
