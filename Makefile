@@ -297,20 +297,22 @@ wire-load-gain: setup layout
 # figure's tone gains of the schematic with its tank wire loads beside the extracted core's and
 # fails past 0.3 dB.
 NOISE_OUT := build/signoff/noise
+NOISE_GROUP_OUT := build/signoff/noise_groups
+NOISE_IQ_OUT := build/signoff/noise_iq
 NOISE_GROUPS := source coils pair_cascodes quad_sinks switches if_loads followers
 NOISE_GAINS := $(foreach mode,lp hl,--figure gain_rf_$(mode)_db --figure gain_image_$(mode)_db)
 
 noise-more: setup
 	signoff sim sweeps/noise_more.toml noise_long --corner tt,slow,fast -j 3 --out $(NOISE_OUT)/corners
 	$(PYTHON) tools/figure_table.py --text $(NOISE_OUT)/corners/spec tt slow fast
-	signoff sim sweeps/noise_more.toml $(addprefix noise_group_,$(NOISE_GROUPS)) --corner tt -j 4 \
-		--out $(NOISE_OUT)/groups
-	$(PYTHON) tools/noise_contributors.py --runs $(NOISE_OUT)/groups/spec \
+	signoff sim sweeps/noise_more.toml $(addprefix noise_group_,$(NOISE_GROUPS)) --corner tt -j 7 \
+		--out $(NOISE_GROUP_OUT)
+	$(PYTHON) tools/noise_contributors.py --runs $(NOISE_GROUP_OUT)/spec \
 		--total $(NOISE_OUT)/corners/spec/noise_long/tt
 
 noise-iq: setup
-	signoff sim sweeps/noise_iq.toml noise_iq --corner tt --out $(NOISE_OUT)/iq
-	cat $(NOISE_OUT)/iq/spec/noise_iq/tt/command.log
+	signoff sim sweeps/noise_iq.toml noise_iq --corner tt --out $(NOISE_IQ_OUT)
+	cat $(NOISE_IQ_OUT)/spec/noise_iq/tt/command.log
 
 noise-wire-loads: setup layout
 	signoff sim sweeps/noise_more.toml noise_gain --corner tt --out $(NOISE_OUT)/gain_schematic

@@ -224,8 +224,8 @@ Review of the receiver-figures plan
 
 One reader checked the plan for the receiver figures (noise figure, second-order intercept,
 isolation and input impedance) against the built cores, with short runs of the schematic core
-kept outside the project. The row below is the case that bears on the intercept, isolation and
-impedance benches. The noise cases are taken up with the noise bench.
+kept outside the project. The first row's intercept part bears on the intercept, isolation and
+impedance benches, and the rows after it on the noise bench (Oshmix datasheet, Noise figure).
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +253,50 @@ impedance benches. The noise cases are taken up with the noise bench.
        about 3.4 CPU-minutes a corner and the extracted intercept runs of ``make iip2-more``
        about 160 s each, outside CI. That CI run took 75.7 minutes on 8 cores, and the run of
        commit 06ed22e, with the I/Q configuration beside the others, 67.3 minutes.
+   * - RF1 (noise)
+     - Cost of the noise transient. Each ``trrandom`` step is a breakpoint, and generator
+       amplitudes with PWL corners of their own between the steps more than double the time
+       points.
+     - blocking
+     - The generators step at T_LO/64 and read their amplitude from a table of the LO phase in
+       their own B-source, which sets no breakpoint. The bias block has no generator. CI runs
+       one all-generator run of 1 us a mode and the balanced-state check, and the contributors,
+       the corners and the I/Q core's I path run as ``make noise-more`` and ``make noise-iq``.
+     - The CPU time section of the README: 1 us of record costs 326 and 328 CPU-seconds in LP
+       and HL at tt, and the balanced state's 2 us 523 CPU-seconds.
+   * - RF2
+     - Known answers. A denominator taken from a source-only run reads F = 1 for any circuit
+       whose only generator is the source, so a commutator reads 0 dB where pi^2/8 is right,
+       and a sine multiplier passes whatever the generator or periodogram scaling is.
+     - blocking
+     - The denominator is 4kT x 100 ohm times the EMF-to-IF power gains at 2.4 and 2.2 GHz,
+       measured with tones on the same netlist. The source-only run is one row of the
+       contributors' table.
+     - ``tests/test_noise.py``: the series resistor (F = 2), the sine multiplier (0 and 3.01 dB)
+       and the commutator switching on the generators' grid ((64 sin(pi/64))^2 / 8, 0.909 dB),
+       each within three of its standard errors, and each failing with the generators sized
+       without the 2, a doubled amplitude, a two-sided periodogram or a source-only
+       denominator.
+   * - RF3
+     - Frozen LO. A DC level on the LO pins leaves every gate at vb_lo, so the quad is balanced
+       and never one switch on. Noise entering the switch sources then splits equally to both
+       IF nodes and is absent from v(if_p, if_n), so a pair generator on the wrong nodes or off
+       by 2 passes an IF comparison alone.
+     - major
+     - The balanced state is named (LO off, high-linearity mode), and the transient with the
+       same generators is compared with ``.noise`` of the whole core on v(if_p, if_n) over 20 to
+       300 MHz and on v(tank_p, tank_n) over 2.2 to 2.4 GHz, where the pair, sink, coil and
+       source generators show.
+     - Rows balanced_if, balanced_tank and bias_share of ``signoff/oshmix_noise.toml``, with the
+       planted fault ``noise_generator_scale.patch`` (generators without the 2), which
+       balanced_if must catch.
+   * - RF5
+     - Schematic noise configuration. The tank MIMs are sized for the extraction's 170 fF a
+       node, so a leaf-only schematic peaks near 2.6 to 2.7 GHz, and its image-to-RF ratio and
+       noise weights differ from the drawn core's.
+     - minor
+     - The noise decks load each tank net with its extracted wiring capacitance (173.3 fF and
+       171.4 fF), and the tone gains at 2.4 and 2.2 GHz must stay within 0.3 dB of the
+       extracted core's before the figure is quoted for the drawn core.
+     - Rows gain_rf_lp_schematic to gain_image_hl_schematic of ``signoff/oshmix_noise.toml``,
+       and ``make noise-wire-loads``, which prints both sets of gains.

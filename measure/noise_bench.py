@@ -115,9 +115,10 @@ class Mode:
                 for item in found]
 
     def run(self):
+        # The modes run in threads, so every failure is kept for the main thread to raise.
         try:
             self.steps()
-        except MeasureError as error:
+        except Exception as error:
             self.error = error
 
     def steps(self):
@@ -175,7 +176,7 @@ def noise_figures(options, environment, groups):
     def tones():
         try:
             found["gains"] = gains(folder / "gains", options, environment)
-        except MeasureError as error:
+        except Exception as error:
             found["error"] = error
 
     in_parallel([mode.run for mode in modes] + [tones])

@@ -12,19 +12,16 @@ Vemf_n src_n 0 sin(0 {-emf/2} {f_emf})
 Rsrc_p src_p rf_p 50 noisy=0
 Rsrc_n src_n if_n 50 noisy=0
 
-Vamp_src_p amp_src_p 0 pwl(0 {a_src} {64*ts} {a_src}) r=0
 Vrnd_src_p rnd_src_p 0 dc 0 trrandom(2 {ts} 0 1 0)
-Bgen_src_p src_p rf_p i=v(amp_src_p)*v(rnd_src_p)
+Bgen_src_p src_p rf_p i=v(rnd_src_p)*{a_src}
 
-Vamp_src_n amp_src_n 0 pwl(0 {a_src} {64*ts} {a_src}) r=0
 Vrnd_src_n rnd_src_n 0 dc 0 trrandom(2 {ts} 0 1 0)
-Bgen_src_n src_n if_n i=v(amp_src_n)*v(rnd_src_n)
+Bgen_src_n src_n if_n i=v(rnd_src_n)*{a_src}
 
 * SERIES RESISTOR
 Rseries rf_p if_p 100 noisy=0
-Vamp_series amp_series 0 pwl(0 {a_series} {64*ts} {a_series}) r=0
 Vrnd_series rnd_series 0 dc 0 trrandom(2 {ts} 0 1 0)
-Bgen_series rf_p if_p i=v(amp_series)*v(rnd_series)
+Bgen_series rf_p if_p i=v(rnd_series)*{a_series}
 
 * LOAD
 Rload if_p if_n 1meg noisy=0

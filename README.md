@@ -255,6 +255,9 @@ Longer runs stay outside CI, and each prints its figures:
 | `make iip2-more` | the LP intercept over the same samples, the extracted core's nominal intercept in both modes at three corners, and an extracted run without RF | `doc/datasheet.rst` |
 | `make iip2-iq` | the intercept of the I/Q core's I path over 10 samples at tt, schematic with its tank wire loads | `doc/datasheet.rst` |
 | `make wire-load-gain` | the nominal HL gain of the schematic with tank wire loads beside the extracted core's at tt, failing past 0.3 dB | `doc/datasheet.rst` |
+| `make noise-more` | the noise figure with 6 us records, both modes at three corners, then one run a generator group in LP at tt, whose noise factors must add up to the all-generator run's, schematic with tank wire loads | `doc/datasheet.rst` |
+| `make noise-iq` | the noise figure of the I/Q core's I path, both modes at tt, 6 us records, schematic with its tank wire loads | `doc/datasheet.rst` |
+| `make noise-wire-loads` | the noise figure's tone gains at 2.4 and 2.2 GHz of the schematic with tank wire loads beside the extracted core's at tt, failing past 0.3 dB | `doc/datasheet.rst` |
 | `make impedance-rc` | the impedance bench's drive and projection on an ideal 400 ohm and 300 fF | `tests/test_impedance.py` |
 | `make netlists` | types out the quad, IF load and IF buffer netlists of both cores from their scripts | `cells/` |
 | `make device-nets` | types out the save lines and device tables of the absolute maximum decks from the cells of both cores | `benches/` |
