@@ -109,15 +109,23 @@ def step_options(parser):
                         help="projection window at the end of each step")
 
 
-def run(module, add_options, figures, argv=None):
-    parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
-    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
-    add_options(parser)
-    options = vars(parser.parse_args(argv))
-    directory = options.pop("dir")
+def command_environment(names=("DIR", "HEADER", "NETLIST")):
+    """What signoff hands a command bench: the run folder, the header and netlist files, and
+    any further SIGNOFF_ variables named."""
+    environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in names}
+    missing = [f"SIGNOFF_{name}" for name, value in environment.items() if not value]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set, so this is not a signoff run")
+    for name in ("HEADER", "NETLIST"):
+        if name in environment and not Path(environment[name]).is_file():
+            raise MeasureError(f"{environment[name]}: file not found")
+    return environment
 
+
+def report(module, figures):
+    """Prints the figures that figures() returns, or its error. Returns the exit status."""
     try:
-        values = figures(run_folder(directory), **options)
+        values = figures()
         for name, value in values.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not a finite number")
@@ -128,6 +136,15 @@ def run(module, add_options, figures, argv=None):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def run(module, add_options, figures, argv=None):
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    add_options(parser)
+    options = vars(parser.parse_args(argv))
+    directory = options.pop("dir")
+    return report(module, lambda: figures(run_folder(directory), **options))
 
 
 def step_windows(wave, start_ns=15.0, step_ns=15.0, steps=None, window_ns=10.0):

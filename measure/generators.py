@@ -14,7 +14,7 @@ from measure.waveform import EDGE_TOLERANCE, MeasureError, read
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from device_nets import NetlistError, bench_ports, instance_nodes, statements, subcircuits  # noqa: E402
+from device_nets import NetlistError, bench_ports, instance_nodes, statements, subcircuits, wrapped  # noqa: E402
 
 MODULE = "measure.generators"
 PHASES = 64
@@ -25,7 +25,6 @@ SIZING_HZ = 2.3e9
 CHECK_HZ = 100e6
 WHITE_TOLERANCE = 0.05  # largest change of the white part from 2.3 GHz to 100 MHz
 GROUND = "0"
-LINE_WIDTH = 100
 GROUPS = ("source", "coils", "pair_cascodes", "quad_sinks", "switches", "if_loads", "followers")
 
 # ngspice 45 places each trrandom breakpoint one minimum break (1e-10 of the largest step) short of
@@ -225,18 +224,6 @@ def biased(generators):
 
 def nets(generators):
     return sorted({net for generator in biased(generators) for net in generator.terminals if net != GROUND})
-
-
-def wrapped(first, words):
-    lines = []
-    line = first
-    for word in words:
-        if len(line) + len(word) + 1 > LINE_WIDTH:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def save_line(generators):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import generators, noise, noise_gain
+from measure import bench, generators, noise, noise_gain
 from measure.bench import IF_HZ, LO_HZ, NS
 from measure.waveform import MeasureError
 
@@ -280,34 +280,19 @@ def main(argv=None):
     options = parser.parse_args(argv)
     options.modes = options.modes.split(",")
 
-    try:
-        environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
-        missing = [f"SIGNOFF_{name}" for name, value in environment.items() if not value]
-        if missing:
-            raise NoiseBenchError(f"{', '.join(missing)} not set, so this is not a signoff run")
-        for name in ("HEADER", "NETLIST"):
-            if not Path(environment[name]).is_file():
-                raise NoiseBenchError(f"{environment[name]}: file not found")
+    def measured():
+        environment = bench.command_environment()
         unknown = [mode for mode in options.modes if mode not in MODES]
         if unknown:
             raise NoiseBenchError(f"unknown mode {', '.join(unknown)}")
         if options.record_ns * NS < 2 * PERIOD:
             raise NoiseBenchError(f"a record of {options.record_ns:g} ns is shorter than two LO periods")
-        groups = None if options.groups is None else options.groups.split(",")
         if options.balanced:
-            values = balanced_figures(options, environment)
-        else:
-            values = noise_figures(options, environment, groups)
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise NoiseBenchError(f"{name} is not a finite number")
-    except MeasureError as error:
-        print(f"{MODULE}: error: {error}", file=sys.stderr)
-        return 1
+            return balanced_figures(options, environment)
+        groups = None if options.groups is None else options.groups.split(",")
+        return noise_figures(options, environment, groups)
 
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.report(MODULE, measured)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -315,26 +314,12 @@ def main(argv=None):
     options = parser.parse_args(argv)
     schedule = (options.start_ns * NS, options.step_ns * NS, options.steps, options.window_ns * NS)
 
-    try:
-        environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD", "TEMP")}
-        missing = [f"SIGNOFF_{name}" for name, value in environment.items() if not value]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set, so this is not a signoff run")
-        for name in ("HEADER", "NETLIST"):
-            if not Path(environment[name]).is_file():
-                raise BenchError(f"{environment[name]}: file not found")
-        values = figures(Path(environment["DIR"]), environment["HEADER"], environment["NETLIST"],
-                         environment["VDD"], environment["TEMP"], schedule, options.window_ns * NS)
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise BenchError(f"{name} is not a finite number")
-    except MeasureError as error:
-        print(f"model.bench: error: {error}", file=sys.stderr)
-        return 1
+    def measured():
+        environment = bench.command_environment(("DIR", "HEADER", "NETLIST", "VDD", "TEMP"))
+        return figures(Path(environment["DIR"]), environment["HEADER"], environment["NETLIST"],
+                       environment["VDD"], environment["TEMP"], schedule, options.window_ns * NS)
 
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.report("model.bench", measured)
 
 
 if __name__ == "__main__":

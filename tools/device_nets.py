@@ -119,18 +119,23 @@ def origin(core):
     return f"Typed out by tools/device_nets.py from {top} and {fixture}. Edit the cells or the script, not this file."
 
 
-def save_line(core):
-    nets = sorted({net for device in core_devices(core) for net in device[1:] if net != GROUND})
-    lines = [f"* {origin(core)}", "* Every drain, gate and source net of the core's MOSFETs."]
-    line = "save"
-    for net in nets:
-        probe = f"v({net})"
-        if len(line) + len(probe) + 1 > LINE_WIDTH:
+def wrapped(first, words):
+    """A SPICE line of the first word and the others, continued on + lines within LINE_WIDTH."""
+    lines = []
+    line = first
+    for word in words:
+        if len(line) + len(word) + 1 > LINE_WIDTH:
             lines.append(line)
             line = "+"
-        line += " " + probe
+        line += " " + word
     lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def save_line(core):
+    nets = sorted({net for device in core_devices(core) for net in device[1:] if net != GROUND})
+    header = f"* {origin(core)}\n* Every drain, gate and source net of the core's MOSFETs.\n"
+    return header + wrapped("save", [f"v({net})" for net in nets])
 
 
 def table(core):
