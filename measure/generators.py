@@ -14,7 +14,7 @@ from measure.waveform import EDGE_TOLERANCE, MeasureError, read
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from device_nets import NetlistError, bench_ports, instance_nodes, statements, subcircuits, wrapped  # noqa: E402
+from device_nets import NetlistError, bench_ports, leaves, statements, subcircuits, wrapped  # noqa: E402
 
 MODULE = "measure.generators"
 PHASES = 64
@@ -99,33 +99,17 @@ def group_of(cell, device):
     raise GeneratorError(f"{device} in {cell}: no generator group for this device")
 
 
-def kit_devices(cells, cell, prefix, outside, path=""):
-    """(path, cell, model, nets, parameters) of every kit MOSFET and resistor below cell."""
-    _, body = cells[cell]
-
-    def net(name):
-        if name == GROUND:
-            return GROUND
-        return outside[name] if name in outside else f"{prefix}.{name}"
-
-    for words in body:
-        if not words[0].lower().startswith("x"):
-            continue
-        nodes, model = instance_nodes(words)
-        name = f"{path}{words[0]}"
-        if model in cells:
-            if model in BIAS_CELLS:
-                continue
-            ports = cells[model][0]
-            if len(nodes) != len(ports):
-                raise GeneratorError(f"{name}: {len(nodes)} nodes on {model}, which has {len(ports)} ports")
-            inner = {port: net(node) for port, node in zip(ports, nodes)}
-            yield from kit_devices(cells, model, f"{prefix}.{words[0].lower()}", inner, f"{name}.")
-        elif MOSFET.match(model) or RESISTOR.match(model):
-            parameters = tuple(word for word in words[1:] if "=" in word)
-            yield name, cell, model, tuple(net(node) for node in nodes), parameters
-        elif not CAPACITOR.match(model):
-            raise GeneratorError(f"{name}: unknown model {model}")
+def kit_devices(cells, cell, prefix, outside):
+    """(path, cell, model, nets, parameters) of every kit MOSFET and resistor below cell, the bias
+    block left out."""
+    try:
+        for name, owner, model, nets, words in leaves(cells, cell, prefix, outside, skip=BIAS_CELLS):
+            if MOSFET.match(model) or RESISTOR.match(model):
+                yield name, owner, model, nets, tuple(word for word in words[1:] if "=" in word)
+            elif not CAPACITOR.match(model):
+                raise GeneratorError(f"{name}: unknown model {model}")
+    except NetlistError as error:
+        raise GeneratorError(str(error)) from None
 
 
 def generator_name(members):

@@ -75,11 +75,14 @@ def bench_ports(fixture, cell):
     raise NetlistError(f"{fixture}: no instance of {cell}")
 
 
-def mosfets(cells, cell, prefix, outside, path=""):
-    """(device, drain, gate, source) of every MOSFET below cell, each net named as the deck probes it."""
-    ports, body = cells[cell]
+def leaves(cells, cell, prefix, outside, path="", skip=()):
+    """(device, cell, model, nets, words) of every kit device below cell, each net named as the deck
+    probes it. Subcircuits named in skip are left out with everything below them."""
+    _, body = cells[cell]
 
     def net(name):
+        if name == GROUND:
+            return GROUND
         return outside[name] if name in outside else f"{prefix}.{name}"
 
     for words in body:
@@ -88,15 +91,24 @@ def mosfets(cells, cell, prefix, outside, path=""):
         nodes, model = instance_nodes(words)
         name = f"{path}{words[0]}"
         if model in cells:
+            if model in skip:
+                continue
             child_ports = cells[model][0]
             if len(nodes) != len(child_ports):
                 raise NetlistError(f"{name}: {len(nodes)} nodes on {model}, which has {len(child_ports)} ports")
             inner = {port: net(node) for port, node in zip(child_ports, nodes)}
-            yield from mosfets(cells, model, f"{prefix}.{words[0].lower()}", inner, f"{name}.")
-        elif MOSFET.match(model):
-            if len(nodes) != 4:
-                raise NetlistError(f"{name}: a MOSFET needs four nodes, not {len(nodes)}")
-            yield name, net(nodes[0]), net(nodes[1]), net(nodes[2])
+            yield from leaves(cells, model, f"{prefix}.{words[0].lower()}", inner, f"{name}.", skip)
+        else:
+            yield name, cell, model, tuple(net(node) for node in nodes), words
+
+
+def mosfets(cells, cell, prefix, outside):
+    """(device, drain, gate, source) of every MOSFET below cell, each net named as the deck probes it."""
+    for name, _, model, nets, _ in leaves(cells, cell, prefix, outside):
+        if MOSFET.match(model):
+            if len(nets) != 4:
+                raise NetlistError(f"{name}: a MOSFET needs four nodes, not {len(nets)}")
+            yield name, nets[0], nets[1], nets[2]
 
 
 def core_devices(core):
