@@ -237,8 +237,8 @@ def noise_output(path):
 
 def balanced_values(folder):
     """The transient against .noise at the balanced state, from the records in one folder."""
-    if_hz, if_psd, if_share = noise_output(folder / "noise_balanced_if.raw")
-    tank_hz, tank_psd, tank_share = noise_output(folder / "noise_balanced_tank.raw")
+    if_hz, if_psd, if_share = noise_output(folder / "ac" / "noise_balanced_if.raw")
+    tank_hz, tank_psd, tank_share = noise_output(folder / "ac" / "noise_balanced_tank.raw")
     values = {}
     for column, reference_hz, reference, band, name in (
             ("vif", if_hz, if_psd, BALANCED_IF_HZ, "if"), ("vtank", tank_hz, tank_psd, BALANCED_TANK_HZ, "tank")):
@@ -259,8 +259,11 @@ def balanced_figures(options, environment):
     mode.run()
     if mode.error is not None:
         raise mode.error
-    setup(mode.folder, BALANCED_MODE, 0)
-    simulate(mode.folder, "balanced", [environment["HEADER"], environment["NETLIST"]], options.core)
+    # .noise runs in a folder of its own, so that the transient's setup stays beside its record.
+    ac = mode.folder / "ac"
+    ac.mkdir(exist_ok=True)
+    setup(ac, BALANCED_MODE, 0)
+    simulate(ac, "balanced", [environment["HEADER"], environment["NETLIST"]], options.core)
     values = balanced_values(mode.folder)
     values["record_ns"] = options.record_ns
     values["noise_cpu_s"] = mode.cpu["run"]

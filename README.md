@@ -78,10 +78,21 @@ low resistor and MIM).
 | IIP2, HL, worst of 30 samples (pending) | own row, at least +40 dBm | 38.7 dBm | | | schematic with tank wire loads | |
 | LO-RF isolation, worst of the 30 IIP2 samples | own row, at least 40 dB | 90.2 dB | | | schematic with tank wire loads | |
 | LO-IF isolation, worst of the 30 IIP2 samples | own row, at least 40 dB | 66.8 dB | | | schematic with tank wire loads | |
+| Noise figure DSB, LP, 1 us record (standard error 0.44 dB) | own row, at most 8 dB | 4.89 dB | | | schematic with tank wire loads | |
+| Noise figure DSB, HL, 1 us record (standard error 0.45 dB) | own row, at most 8 dB | 3.54 dB | | | schematic with tank wire loads | |
+| Noise figure SSB, LP / HL | | 7.29 / 6.32 dB | | | schematic with tank wire loads | |
+| Noise tone gains against the extracted core's, worst of four | own rows, within 0.3 dB | +0.145 dB | | | schematic with tank wire loads | |
+| Balanced state, transient against .noise, IF / tank | own rows, at most 0.5 dB | +0.04 / -0.40 dB | | | schematic with tank wire loads | |
+| Bias block's share of the balanced state's .noise | own row, at most 2% | 0.0% | | | schematic with tank wire loads | |
 
 The LP figures of the whole run of 2026-12-24, before the LP currents were cut back, were
 12.54, 14.32 and 10.00 dB of gain and 18.44 mW at tt, and the HL figures moved by at most
 0.14 dB and 0.33 mW with the wider replica cascode (`doc/design_notes.rst`, Low-power mode).
+
+The noise rows come from `signoff/oshmix_noise.toml` in CI, on the schematic with each tank
+net's extracted wiring capacitance as a load, at tt only. The corners, the contributors and the
+I/Q core's I path, with records six times longer, are in the datasheet (`make noise-more`,
+`make noise-iq`).
 
 The three intercept rows are not from the whole run. They come from `make iip2-histogram` of
 2026-12-25, on the schematic with each tank net's extracted wiring capacitance as a load, and the
