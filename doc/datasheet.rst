@@ -28,6 +28,9 @@ at 2.3 GHz the IF is 100 MHz.
   +40 dBm row in two samples (``make iip2-histogram``, schematic with tank wire loads)
 - Absolute maximum RF input -8.6 dBm at the pins, where the first MOSFET passes 1.95 V
   (``make abs-max``, extracted, both cores, three corners)
+- Noise figure 4.89 dB DSB (LP) and 3.54 dB (HL) at tt, 7.29 and 6.32 dB SSB, each with a
+  standard error of 0.45 dB (``signoff run signoff/oshmix_noise.toml``, schematic with tank wire
+  loads), and 6.55 dB DSB at worst over three corners (``make noise-more``)
 - I/Q core ``oshmix_iq`` on the same transconductor: 10.5 dB (LP) and 14.1 dB (HL) at tt, image
   rejection from the I/Q balance at the projection's 69.46 dB floor at every corner and 49.1 dB
   worst of 60 mismatch runs, 13.5 mW in LP and 24.5 mW in HL at tt (I/Q whole run, extracted)
@@ -665,6 +668,311 @@ Not run:
 - The 30 samples on the extracted core, whose runs take about 160 s each against 24 s.
 - The switch change of the third attempt on the drawn core, and in LP.
 
+Noise figure
+------------
+
+The source is the fixture's 100 ohm differential source at 290 K, and the IF load (1 kohm, 1 pF)
+is noiseless, since it stands for the next stage's input. We read the output noise PSD of
+v(if_p, if_n) as its mean over 60 to 140 MHz and refer it to the source with the EMF-to-IF power
+gains at 2.4 GHz (G_rf) and 2.2 GHz (G_img), measured with -30 dBm tones on the same netlist:
+
+- F_DSB = PSD / (4kT x 100 ohm x (G_rf + G_img))
+- F_SSB = PSD / (4kT x 100 ohm x G_rf)
+
+Source noise that the LO's harmonics fold down stays in the numerator as excess noise.
+
+ngspice has no periodic noise analysis and simulates no device noise in a transient, so the
+noise bench (``measure/noise_bench.py``) adds every generator itself:
+
+- A noiseless transient of 40 ns records the terminal voltages of every MOSFET and resistor of
+  the signal path over its last LO period at 64 points. The bias block gets no generator.
+- The kit's own ``.noise`` of each device alone, held at each of the 64 biases, gives its
+  channel current PSD, less the flicker part (``measure/generators.py``). Parallel fingers on the
+  same nets share one generator. The source resistors are sized at 290 K and the coil losses at
+  the circuit's temperature.
+- Each generator is a unit Gaussian ``trrandom`` stepped at TS = T_LO/64 (6.79 ps) times
+  sqrt(S/(2 TS)), with S read at the LO phase from a periodic table, so the generators add no
+  breakpoints of their own.
+- The noise transient runs 40 ns of warm-up and then the record, sampled half a step after the
+  generators' steps. The mean of each LO phase is removed first, which takes out the LO
+  feedthrough and touches no bin of the band. The standard error comes from the spread of the
+  band's periodogram bins.
+
+The method has these limits:
+
+- It runs on the schematic with each tank net's extracted wiring capacitance as a load
+  (173.3 fF and 171.4 fF), since signoff renumbers the devices of an extraction. Its tone gains
+  must stay within 0.3 dB of the extracted core's (rows gain_*_schematic).
+- Only white noise is modelled. Flicker noise is left out, since at a 100 MHz IF it lies under
+  the white floor.
+- The generators are sized quasi-statically from the kit's noise model at each phase, and each
+  one is a current between a device's drain and source (or a resistor's ends).
+
+The tone gains of the schematic with its wire loads against the extracted core's, at tt
+(``make noise-wire-loads``, 2026-12-25, 40 s and 272 s of wall time for the two runs while the
+machine ran the noise transients of ``make noise-more``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain, EMF to IF
+     - Schematic with wire loads
+     - Extracted core
+     - Difference
+   * - 2.4 GHz, LP
+     - 9.131 dB
+     - 9.031 dB
+     - +0.099 dB
+   * - 2.2 GHz, LP
+     - 7.807 dB
+     - 7.662 dB
+     - +0.145 dB
+   * - 2.4 GHz, HL
+     - 13.021 dB
+     - 12.953 dB
+     - +0.068 dB
+   * - 2.2 GHz, HL
+     - 12.553 dB
+     - 12.448 dB
+     - +0.105 dB
+
+The rows gain_*_schematic hold the schematic's gains within 0.3 dB of these extracted figures in
+every CI run.
+
+Known answers
+~~~~~~~~~~~~~
+
+Before any transistor figure, the same estimator reads three decks of ideal elements with
+known noise figures (``tests/test_noise.py``, ``tests/cases/noise_*.sp``). Each runs 1 us of
+noise and two tone runs, and is read over 20 to 2200 MHz, where the ideal circuits are white at
+the IF. The expected figures include the projection's reading of the tones on the step grid
+(0.006 to 0.008 dB). The commutator switches on the generators' own grid, so its product with
+the held source noise is again a held white sequence, and only the first harmonic of the
+64-point square wave differs from the continuous one. Its F_DSB is then (64 sin(pi/64))^2 / 8,
+0.909 dB, against pi^2/8 (0.912 dB) for a continuous commutator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - F_DSB measured
+     - F_DSB expected
+     - F_SSB measured
+     - F_SSB expected
+     - Standard error
+   * - 100 ohm source, 100 ohm in series, open load
+     - 2.938 dB
+     - 3.010 dB
+     - 2.938 dB
+     - 3.010 dB
+     - 0.093 dB
+   * - ideal sine multiplier
+     - 0.155 dB
+     - -0.007 dB
+     - 3.164 dB
+     - 3.003 dB
+     - 0.092 dB
+   * - ideal square-wave commutator
+     - 1.010 dB
+     - 0.902 dB
+     - 4.019 dB
+     - 3.911 dB
+     - 0.092 dB
+
+Every figure is within three of its standard errors. The same tests fail when the generators
+are sized without the 2 of the held Gaussian's PSD, with a doubled amplitude, with a two-sided
+periodogram, or with a denominator taken from a source-only run, which reads 0 dB for the
+commutator. Each deck takes 3 to 5 CPU-seconds (``python3 -m pytest -q tests/test_noise.py``,
+2026-12-25).
+
+Balanced state
+~~~~~~~~~~~~~~
+
+With the LO pins held at 0 V the gates sit at vb_lo behind their 1 pF, the quad is balanced and
+the core is time-invariant, so ngspice's ``.noise`` of the whole core is the reference. The noise
+bench sizes the generators at that state (the source at the circuit's 27 C, as ``.noise`` has
+it), runs 2 us of noise transient in HL, and compares the two PSDs bin by bin. The IF check
+sees the switches, IF loads and followers. The tank check sees the source, pair, sinks and coils,
+whose noise splits equally to both IF nodes at this state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Transient against .noise
+   * - balanced_if, v(if_p, if_n), 20 to 300 MHz
+     - at most 0.5 dB
+     - +0.04 dB, standard error 0.18 dB
+   * - balanced_tank, v(tank_p, tank_n), 2.2 to 2.4 GHz
+     - at most 0.5 dB
+     - -0.40 dB, standard error 0.22 dB
+   * - bias_share, the bias block in .noise
+     - at most 2%
+     - 0.0% (under 1e-6 %)
+
+The bias block reaches both sides of the core alike, so its noise cancels in the differential
+outputs of the nominal schematic, which is why it gets no generator. Two more 2 us runs with the
+generators seeded 3 and 7 in place of signoff's 1 read -0.06 and -0.11 dB on the IF and +0.37
+and -0.34 dB on the tank, with the same standard errors. The three tank figures average
+-0.12 dB, so the tank's -0.40 dB in CI is the spread of a 2 us record and no bias of the method
+(``measure.noise_bench.balanced_figures`` with the CI configuration's header and seed changed,
+2026-12-25, 534 CPU-seconds each).
+
+Figures
+~~~~~~~
+
+The rows run in CI (``signoff/oshmix_noise.toml``) with one 1 us record a mode at tt. The
+source is at 290 K, the circuit at 27 C, the LO at 0 dBm, the IF band 60 to 140 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - F_DSB
+     - F_SSB
+     - Standard error
+     - Output noise
+     - G_rf / G_img (EMF to IF)
+   * - LP
+     - 4.89 dB
+     - 7.29 dB
+     - 0.44 dB
+     - 8.38 nV/sqrt(Hz)
+     - 9.13 / 7.81 dB
+   * - HL
+     - 3.54 dB
+     - 6.32 dB
+     - 0.45 dB
+     - 11.73 nV/sqrt(Hz)
+     - 13.02 / 12.55 dB
+
+The rows nf_dsb_lp and nf_dsb_hl hold F_DSB at most 8 dB. The figures are from ``signoff run
+signoff/oshmix_noise.toml`` on 2026-12-25, schematic with tank wire loads, tt. Its transients
+took 333 and 340 CPU-seconds in LP and HL.
+
+With records six times longer (``make noise-more``, 2026-12-25, about 1,900 CPU-seconds a mode
+and corner), the figures at the three corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - F_DSB, LP
+     - F_SSB, LP
+     - F_DSB, HL
+     - F_SSB, HL
+     - G_rf, LP / HL
+   * - tt (tt, 1.8 V, 27 C)
+     - 4.99 dB
+     - 7.39 dB
+     - 3.70 dB
+     - 6.48 dB
+     - 9.13 / 13.02 dB
+   * - slow (ss, 1.5 V, -40 C)
+     - 3.44 dB
+     - 5.91 dB
+     - 2.53 dB
+     - 5.35 dB
+     - 11.25 / 15.00 dB
+   * - fast (ff, 1.95 V, 85 C)
+     - 6.55 dB
+     - 8.93 dB
+     - 4.90 dB
+     - 7.67 dB
+     - 6.45 / 10.37 dB
+
+Each standard error is 0.21 to 0.22 dB. The noise figure follows the gain: the fast corner's
+hot, low-gain pair refers more of the IF side's noise to the input and has less gm against its
+own channel noise. The 6 us tt figures sit 0.10 and 0.16 dB over CI's 1 us figures, well within
+the 1 us records' errors.
+
+Contributors
+~~~~~~~~~~~~
+
+One run a generator group, LP, tt, 6 us each (``make noise-more``, 2026-12-25, about 1,850
+CPU-seconds each). Each group's noise factor is its output PSD over the same denominator, so the
+source's share is 1 plus the source noise that the LO's harmonics fold down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Share of F
+     - Standard error
+     - Of the total
+   * - pair and cascodes (with the pair's gate resistors)
+     - 1.509
+     - 0.070
+     - 47.8%
+   * - source (100 ohm at 290 K)
+     - 1.009
+     - 0.044
+     - 32.0%
+   * - quad sinks
+     - 0.339
+     - 0.015
+     - 10.7%
+   * - followers and their sinks
+     - 0.209
+     - 0.010
+     - 6.6%
+   * - IF loads
+     - 0.203
+     - 0.009
+     - 6.4%
+   * - switches (with the LO gate resistors)
+     - 0.066
+     - 0.003
+     - 2.1%
+   * - coil losses (15 ohm each)
+     - 0.049
+     - 0.002
+     - 1.5%
+
+The groups add up to 3.383 (standard error 0.085) against 3.154 (0.155) for the all-generator
+run of the same corner, 1.3 standard errors apart (``tools/noise_contributors.py`` allows 2).
+
+The plan's hand estimate for LP at tt is about 2.5 dB. It took gm = 45 mS and gamma near 1.2 for
+the pair and left out the followers. The LP pair now runs 2.0 mA a side (gm = 34.3 mS, from the
+operating point), and the kit's noise model gives S / (4kT gm) = 1.89 at that bias. With those
+two numbers the estimate's pair term is 2 x 1.89 / 34.3 mS = 110 ohm against 100 ohm, about 1.25
+referred to the EMF through the 0.94 of the pins, and its sink term about 0.35. With the
+measured 0.41 of the followers and IF loads and 0.11 of the switches and coils, the estimate
+becomes 1 + 1.25 + 0.35 + 0.41 + 0.11 = 3.12, or 4.9 dB, beside the measured 4.99 dB. The pair
+group reads 1.51 rather than 1.25 in part because it also holds the cascodes and the pair's gate
+resistors, which the estimate leaves out. We did not split the group further.
+
+I path of the I/Q core
+~~~~~~~~~~~~~~~~~~~~~~
+
+The I/Q core's I path runs with the I/Q core's own tank wire loads (192.1 fF and 186.1 fF) and
+the generators of both paths, since the Q half quad's devices also load and drive the shared
+tank (``make noise-iq``, 6 us records, 2026-12-25, 2,293 and 2,333 CPU-seconds). The I path's
+outputs carry the noise, and the Q path's IF load is noiseless as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - F_DSB
+     - F_SSB
+     - Standard error
+     - G_rf / G_img (EMF to I IF)
+   * - LP
+     - 5.68 dB
+     - 8.31 dB
+     - 0.20 dB
+     - 10.12 / 9.33 dB
+   * - HL
+     - 4.42 dB
+     - 7.23 dB
+     - 0.19 dB
+     - 13.74 / 13.32 dB
+
+The I path reads 0.69 dB (LP) and 0.72 dB (HL) over the single core at tt. We have not run its
+contributors, nor compared its tone gains with the extracted I/Q core's.
+
 Port isolation
 --------------
 
@@ -956,6 +1264,36 @@ of process, supply and temperature found by ``make crossings`` (``doc/crossings.
      - 66.8 dB
      - tt, sample 23
      - ``make iip2-histogram``
+     - schematic with tank wire loads
+   * - Noise figure DSB, LP (nf_dsb_lp)
+     - at most 8 dB
+     - 4.89 dB, standard error 0.44 dB
+     - tt
+     - ``signoff run signoff/oshmix_noise.toml``
+     - schematic with tank wire loads
+   * - Noise figure DSB, HL (nf_dsb_hl)
+     - at most 8 dB
+     - 3.54 dB, standard error 0.45 dB
+     - tt
+     - ``signoff run signoff/oshmix_noise.toml``
+     - schematic with tank wire loads
+   * - Noise tone gains against the extracted core's (gain_rf_lp_schematic and three more)
+     - within 0.3 dB
+     - +0.145 dB (image, LP)
+     - tt
+     - ``signoff run signoff/oshmix_noise.toml``
+     - schematic with tank wire loads
+   * - Balanced state, transient against .noise (balanced_if, balanced_tank)
+     - at most 0.5 dB
+     - 0.04 dB (IF), 0.40 dB (tank)
+     - tt
+     - ``signoff run signoff/oshmix_noise.toml``
+     - schematic with tank wire loads
+   * - Bias block's share of .noise at the balanced state (bias_share)
+     - at most 2%
+     - 0.0%
+     - tt
+     - ``signoff run signoff/oshmix_noise.toml``
      - schematic with tank wire loads
 
 The specification holds mode settling on the schematic transistors. The whole run holds it on
@@ -1529,8 +1867,9 @@ compression or for noise. In HG and LG it is checked at -30 dBm only, not in com
 Not covered
 -----------
 
-- Noise is not characterised. ngspice has no periodic noise analysis, and the specification
-  sets no noise row.
+- The noise figure is taken on the schematic with estimated tank wire loads, white noise only,
+  with generators sized quasi-statically from the kit's noise model (Noise figure). The I/Q core's
+  I path has no contributors' table, and its tone gains are not compared with its extraction.
 - The RF input impedance has been run at tt only (Input impedance).
 - The second-order intercept is held over mismatch at tt only, on the schematic with estimated
   tank wire loads, and two of its 30 samples miss the own row (Second-order intercept).

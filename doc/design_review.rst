@@ -262,8 +262,10 @@ impedance benches, and the rows after it on the noise bench (Oshmix datasheet, N
        their own B-source, which sets no breakpoint. The bias block has no generator. CI runs
        one all-generator run of 1 us a mode and the balanced-state check, and the contributors,
        the corners and the I/Q core's I path run as ``make noise-more`` and ``make noise-iq``.
-     - The CPU time section of the README: 1 us of record costs 326 and 328 CPU-seconds in LP
-       and HL at tt, and the balanced state's 2 us 523 CPU-seconds.
+     - The CPU time section of the README: in ``signoff run signoff/oshmix_noise.toml`` 1 us of
+       record cost 333 and 340 CPU-seconds in LP and HL at tt, and the balanced state's 2 us
+       545 CPU-seconds. The 6 us records of ``make noise-more`` take about 1,900 CPU-seconds
+       each.
    * - RF2
      - Known answers. A denominator taken from a source-only run reads F = 1 for any circuit
        whose only generator is the source, so a commutator reads 0 dB where pi^2/8 is right,
@@ -287,9 +289,9 @@ impedance benches, and the rows after it on the noise bench (Oshmix datasheet, N
        same generators is compared with ``.noise`` of the whole core on v(if_p, if_n) over 20 to
        300 MHz and on v(tank_p, tank_n) over 2.2 to 2.4 GHz, where the pair, sink, coil and
        source generators show.
-     - Rows balanced_if, balanced_tank and bias_share of ``signoff/oshmix_noise.toml``, with the
-       planted fault ``noise_generator_scale.patch`` (generators without the 2), which
-       balanced_if must catch.
+     - Rows balanced_if, balanced_tank and bias_share of ``signoff/oshmix_noise.toml`` (+0.04,
+       -0.40 dB and 0.0%), with the planted fault ``noise_generator_scale.patch`` (generators
+       without the 2), which balanced_if catches at 3.05 dB.
    * - RF5
      - Schematic noise configuration. The tank MIMs are sized for the extraction's 170 fF a
        node, so a leaf-only schematic peaks near 2.6 to 2.7 GHz, and its image-to-RF ratio and

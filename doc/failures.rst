@@ -570,9 +570,10 @@ Noise figure far over the plan's estimate
   followers. The LP pair now runs at 2.0 mA a side, with gm = 34.3 mS, and the kit's noise model
   gives S / (4kT gm) = 1.89 at that bias. One run a generator group (1 us each, LP, tt) shows the
   pair and cascodes adding 1.42 to the noise factor, the sinks 0.34, the followers 0.23 and the
-  IF loads 0.20, and the groups add to 3.31 against 3.08 for the all-generator run, 0.6 standard
-  errors apart. The estimate's arithmetic with the measured gm and gamma gives about 4.5 dB.
+  IF loads 0.20, and the groups add to 3.31 against 3.08 for the all-generator run. The 6 us
+  runs of ``make noise-more`` confirm it (1.51, 0.34, 0.21 and 0.20 of 3.15). The estimate's
+  arithmetic with the measured gm and gamma and the measured IF-side terms gives 4.9 dB.
 - Fix: none to the circuit. The figure stands under the 8 dB row, and the datasheet gives the
   corrected estimate beside it.
-- Run: ``signoff sim`` of the noise bench and of one bench a generator group, 1 us records, LP,
-  tt, 2026-12-25.
+- Run: ``signoff sim`` of the noise bench and of one bench a generator group in a scratch
+  configuration, 1 us records, LP, tt, then ``make noise-more``, 2026-12-25.

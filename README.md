@@ -401,6 +401,12 @@ The intercept configuration (`signoff/oshmix_iip2.toml`) runs the schematic with
 loads 31 times at tt, the 30 samples and the nominal, in 955 s of runs and 131 s of wall time.
 Alone, in `make iip2-histogram`, the same runs took 746 CPU-seconds, about 24 s each.
 
+The noise configuration (`signoff/oshmix_noise.toml`) runs the schematic with its tank wire
+loads at tt. In `signoff run` on 2026-12-25 its noise transients took 333 CPU-seconds (LP) and
+340 CPU-seconds (HL) for 1 us of record each, the balanced state's 2 us 545 CPU-seconds, and the
+planted generator fault reruns the balanced state. The noise bench runs its two modes and its
+tone gains as three processes at once.
+
 `.ci/run` on that clean clone with an empty HOME, with the layout built from source, the 15
 configurations of both cores and all four planted faults, took 75.7 minutes on 8 cores
 (431 CPU-minutes) with the configurations run one after another. Every configuration ended
