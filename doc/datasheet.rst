@@ -704,7 +704,8 @@ The method has these limits:
   (173.3 fF and 171.4 fF), since signoff renumbers the devices of an extraction. Its tone gains
   must stay within 0.3 dB of the extracted core's (rows gain_*_schematic).
 - Only white noise is modelled. Flicker noise is left out, since at a 100 MHz IF it lies under
-  the white floor.
+  the white floor: at the balanced state ``.noise`` puts 1.1% of the IF output noise at 100 MHz
+  and 0.1% of the tank's at 2.3 GHz in flicker terms.
 - The generators are sized quasi-statically from the kit's noise model at each phase, and each
   one is a current between a device's drain and source (or a resistor's ends).
 
