@@ -691,8 +691,8 @@ noise bench (``measure/noise_bench.py``) adds every generator itself:
   same nets share one generator. The source resistors are sized at 290 K and the coil losses at
   the circuit's temperature.
 - Each generator is a unit Gaussian ``trrandom`` stepped at TS = T_LO/64 (6.79 ps) times
-  sqrt(S/(2 TS)), with S read at the LO phase from a periodic table, so the generators add no
-  breakpoints of their own.
+  sqrt(S/(2 TS)), with S read at the LO phase from a periodic table, so the amplitude adds no
+  breakpoints beside the random steps (Design failures, Noise figure failures).
 - The noise transient runs 40 ns of warm-up and then the record, sampled half a step after the
   generators' steps. The mean of each LO phase is removed first, which takes out the LO
   feedthrough and touches no bin of the band. The standard error comes from the spread of the
