@@ -264,8 +264,9 @@ impedance benches, and the rows after it on the noise bench (Oshmix datasheet, N
        the corners and the I/Q core's I path run as ``make noise-more`` and ``make noise-iq``.
      - The CPU time section of the README: in ``signoff run signoff/oshmix_noise.toml`` 1 us of
        record cost 333 and 340 CPU-seconds in LP and HL at tt, and the balanced state's 2 us
-       545 CPU-seconds. The 6 us records of ``make noise-more`` take about 1,900 CPU-seconds
-       each.
+       545 CPU-seconds (361, 384 and 550 in the clean-clone ``.ci/run`` of commit 8b78950,
+       which took 68.2 minutes on 8 cores with the noise configuration as a third stream). The
+       6 us records of ``make noise-more`` take about 1,900 CPU-seconds each.
    * - RF2
      - Known answers. A denominator taken from a source-only run reads F = 1 for any circuit
        whose only generator is the source, so a commutator reads 0 dB where pi^2/8 is right,

@@ -402,10 +402,12 @@ loads 31 times at tt, the 30 samples and the nominal, in 955 s of runs and 131 s
 Alone, in `make iip2-histogram`, the same runs took 746 CPU-seconds, about 24 s each.
 
 The noise configuration (`signoff/oshmix_noise.toml`) runs the schematic with its tank wire
-loads at tt. In `signoff run` on 2026-12-25 its noise transients took 333 CPU-seconds (LP) and
-340 CPU-seconds (HL) for 1 us of record each, the balanced state's 2 us 545 CPU-seconds, and the
-planted generator fault reruns the balanced state. The noise bench runs its two modes and its
-tone gains as three processes at once.
+loads at tt. In the clean-clone `.ci/run` of commit 8b78950 (below) its noise transients took
+361 CPU-seconds (LP) and 384 CPU-seconds (HL) for 1 us of record each, the balanced state's 2 us
+550 CPU-seconds, and the planted generator fault reruns the balanced state (1,248 s of wall time
+for the fault). Alone, in `signoff run` earlier the same day, the same transients took 333, 340
+and 545 CPU-seconds and gave the same figures. The noise bench runs its two modes and its tone
+gains as three processes at once.
 
 `.ci/run` on that clean clone with an empty HOME, with the layout built from source, the 15
 configurations of both cores and all four planted faults, took 75.7 minutes on 8 cores
@@ -416,3 +418,9 @@ I/Q configuration beside the others. The clean-clone `.ci/run` of commit 06ed22e
 circuits, benches and configurations with the two streams, took 67.3 minutes on 8 cores
 (484 CPU-minutes, more than before because sixteen runs shared the eight cores), gave the same
 figures and ended the same way.
+
+The clean-clone `.ci/run` of commit 8b78950 on 2026-12-25, with an empty HOME, added the noise
+configuration as a third stream beside the others. It took 68.2 minutes on 8 cores
+(493 CPU-minutes). 500 pytest cases passed, the 15 other configurations ended as in the run of
+06ed22e (14 SIGNOFF PASS, `signoff/oshmix_iip2.toml` SIGNOFF OPEN on its pending row), the noise
+configuration ended SIGNOFF PASS, and all five planted faults were caught.
