@@ -1,7 +1,7 @@
 Oshmix .noise at the balanced state, LO off, schematic with tank wire loads
 .include cells/oshmix.sp
 .include benches/noise_fixture.sp
-.include benches/noise_wire_loads.sp
+.include benches/tank_wire_loads.sp
 
 Venv rf_env 0 0
 

@@ -853,7 +853,9 @@ signoff/oshmix_noise.toml`` on 2026-12-25, schematic with tank wire loads, tt. I
 took 333 and 340 CPU-seconds in LP and HL.
 
 With records six times longer (``make noise-more``, 2026-12-25, about 1,900 CPU-seconds a mode
-and corner), the figures at the three corners are:
+and corner), the figures at the three corners are below. This run and those of ``make noise-iq``
+and ``make noise-wire-loads`` were made at commit 007d958. The commits after it moved code and
+comment lines, and left every simulated line of the noise decks and generators as it was.
 
 .. list-table::
    :header-rows: 1
@@ -883,7 +885,10 @@ and corner), the figures at the three corners are:
      - 7.67 dB
      - 6.45 / 10.37 dB
 
-Each standard error is 0.21 to 0.22 dB. The noise figure follows the gain: the fast corner's
+Each standard error is 0.21 to 0.22 dB. The warm-up is long enough: at every corner and mode no
+terminal voltage of the bias record moves by more than 0.19 mV between the LO periods ending
+at 35 and 40 ns, and the two halves of each 6 us record at tt give the same
+band PSD within 0.17 dB, under their 0.28 dB errors. The noise figure follows the gain: the fast corner's
 hot, low-gain pair refers more of the IF side's noise to the input and has less gm against its
 own channel noise. The 6 us tt figures sit 0.10 and 0.16 dB over CI's 1 us figures, well within
 the 1 us records' errors.
@@ -935,8 +940,10 @@ The groups add up to 3.383 (standard error 0.085) against 3.154 (0.155) for the 
 run of the same corner, 1.3 standard errors apart (``tools/noise_contributors.py`` allows 2).
 
 The plan's hand estimate for LP at tt is about 2.5 dB. It took gm = 45 mS and gamma near 1.2 for
-the pair and left out the followers. The LP pair now runs 2.0 mA a side (gm = 34.3 mS, from the
-operating point), and the kit's noise model gives S / (4kT gm) = 1.89 at that bias. With those
+the pair and left out the followers. The LP pair now runs 2.0 mA a side (gm = 34.3 mS, six
+fingers of 5.71 mS in an operating point of the schematic with its wire loads at tt, a scratch
+deck), and the noise bench's sizing gives 1.075e-21 A^2/Hz a side at that bias, so
+S / (4kT gm) = 1.89. With those
 two numbers the estimate's pair term is 2 x 1.89 / 34.3 mS = 110 ohm against 100 ohm, about 1.25
 referred to the EMF through the 0.94 of the pins, and its sink term about 0.35. With the
 measured 0.41 of the followers and IF loads and 0.11 of the switches and coils, the estimate

@@ -577,3 +577,27 @@ Noise figure far over the plan's estimate
   corrected estimate beside it.
 - Run: ``signoff sim`` of the noise bench and of one bench a generator group in a scratch
   configuration, 1 us records, LP, tt, then ``make noise-more``, 2026-12-25.
+
+Balanced check stopped on its own .noise plot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: the first ``signoff sim`` of the noise configuration measured the noise rows, and the
+  balanced-state bench exited with a Python ValueError after its 2 us transient.
+- Cause: the raw-file reader of the generator sizing had come to return every plot of a file,
+  and the balanced bench still unpacked one.
+- Fix: the bench takes the one plot that holds a noise spectrum, and fails unless there is
+  exactly one (``tests/test_noise_bench.py``). Its figures were read again from that run's
+  records.
+- Run: ``signoff sim signoff/oshmix_noise.toml noise noise_balanced --corner tt``, 2026-12-25.
+
+Balanced transient's setup overwritten by the .noise run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Symptom: two reruns of a balanced-state transient with other seeds, from a copy of its run
+  folder, stopped at once with "TSTOP is invalid".
+- Cause: the ``.noise`` deck of the same bench wrote its own setup include over the transient's
+  in the same folder, so the folder no longer held what made its record.
+- Fix: the ``.noise`` deck runs in a folder of its own (``ac``), and the seed runs were made
+  through the bench's own function instead.
+- Run: the seed 3 and 7 reruns of the balanced state, 2026-12-25.
+

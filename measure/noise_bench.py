@@ -30,7 +30,7 @@ CELL_LINE = ".include cells/oshmix.sp"
 CORES = {
     "oshmix": {},
     "oshmix_iq": {"benches/noise_fixture.sp": "benches/noise_fixture_iq.sp",
-                  "benches/noise_wire_loads.sp": "benches/noise_wire_loads_iq.sp"},
+                  "benches/tank_wire_loads.sp": "benches/tank_wire_loads_iq.sp"},
 }
 
 

@@ -102,12 +102,12 @@ def test_band_ratio_needs_bins():
 def test_localise_swaps_the_cell_and_the_iq_fixture(tmp_path):
     template = tmp_path / "deck.sp"
     template.write_text("Test deck\n.include cells/oshmix.sp\n.include benches/noise_fixture.sp\n"
-                        ".include benches/noise_wire_loads.sp\n.end\n")
+                        ".include benches/tank_wire_loads.sp\n.end\n")
     single = noise_bench.localise(template, ["/h.spice", "/n.spice"], "oshmix").splitlines()
     assert single[1:3] == [".include /h.spice", ".include /n.spice"]
     assert single[3].endswith("/benches/noise_fixture.sp") and single[3].startswith(".include /")
     iq = noise_bench.localise(template, ["/h.spice", "/n.spice"], "oshmix_iq").splitlines()
-    assert iq[3].endswith("/benches/noise_fixture_iq.sp") and iq[4].endswith("/benches/noise_wire_loads_iq.sp")
+    assert iq[3].endswith("/benches/noise_fixture_iq.sp") and iq[4].endswith("/benches/tank_wire_loads_iq.sp")
 
 
 def test_localise_needs_the_cell_line(tmp_path):
