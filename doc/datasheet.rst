@@ -26,8 +26,9 @@ at 2.3 GHz the IF is 100 MHz.
   run, extracted, no package)
 - IIP2 +48.6 dBm median and +38.7 dBm worst of 30 mismatch samples in HL at tt, under the own
   +40 dBm row in two samples (``make iip2-histogram``, schematic with tank wire loads)
-- Absolute maximum RF input -8.6 dBm at the pins, where the first MOSFET passes 1.95 V
-  (``make abs-max``, extracted, both cores, three corners)
+- Absolute maximum RF input -8.6 dBm at the pins at tt, slow and fast, where the first MOSFET
+  passes 1.95 V (``make abs-max``, extracted, both cores); it fails at 1.95 V and -40 C, where
+  the pair cascodes pass 1.95 V below this level
 - Noise figure 4.89 dB DSB (LP) and 3.54 dB (HL) at tt, 7.29 and 6.32 dB SSB, each with a
   standard error of 0.45 dB (``signoff run signoff/oshmix_noise.toml``, schematic with tank wire
   loads), and 6.55 dB DSB at worst over three corners (``make noise-more``)
@@ -297,8 +298,10 @@ between gate and source.
      - Value
    * - Supply, vdd to vss
      - 1.95 V, the top of the 1.5 to 1.95 V operating range
-   * - RF input at the pins, referred to 100 ohm, either core, LP or HL, any corner
+   * - RF input at the pins, referred to 100 ohm, either core, LP or HL, at tt, slow and fast
      - -8.6 dBm (-14.1 dBm available from the 100 ohm source)
+
+At 1.95 V and -40 C the pair cascodes pass 1.95 V below this level, so the rating fails there.
 
 The RF rating is the lowest of twelve runs on 2026-12-25, extracted: both cores in LP and HL at
 tt, slow and fast. The six runs of ``oshmix`` come from ``make abs-max``. The six runs of
